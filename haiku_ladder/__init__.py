@@ -1,0 +1,1 @@
+"""Measurement, model and trim code of the haiku-ladder SC lowpass."""

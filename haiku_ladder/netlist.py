@@ -1,0 +1,107 @@
+"""Capacitor counts and unit sizes read from the project's SPICE netlists."""
+
+import re
+from pathlib import Path
+
+CAP_AREA_F_PER_UM2 = 1.5e-15  # cap_cmim, typical
+CAP_PERIMETER_F_PER_UM = 40e-18
+
+CAPACITORS = ("ck1", "cin", "c12", "cd1", "cx13", "ck2", "c21", "c23", "ck3", "c32", "cd3", "cx31")
+
+_SIZE = re.compile(r"^(w|l)=([0-9.]+)u$")
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def cmim_farads(width_um, length_um):
+    return CAP_AREA_F_PER_UM2 * width_um * length_um + CAP_PERIMETER_F_PER_UM * 2 * (width_um + length_um)
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line with nothing to continue")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def _sizes(fields, where):
+    sizes = {}
+    for field in fields:
+        match = _SIZE.match(field.lower())
+        if not match:
+            raise NetlistError(f"{where}: cannot read '{field}'")
+        sizes[match.group(1)] = float(match.group(2))
+    if set(sizes) != {"w", "l"}:
+        raise NetlistError(f"{where}: cap_cmim needs w and l")
+    return sizes["w"], sizes["l"]
+
+
+def _subckt_body(text, name):
+    body = None
+    for line in _logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            body = []
+        elif keyword == ".ends" and body is not None:
+            return body
+        elif body is not None:
+            body.append(line)
+    raise NetlistError(f"no complete subcircuit {name}")
+
+
+def read_counts(path):
+    """Return ({capacitor: units}, (w_um, l_um)) of the array's cap_cmim units."""
+    body = _subckt_body(Path(path).read_text(), "caparray")
+    counts = dict.fromkeys(CAPACITORS, 0)
+    unit = None
+    for line in body:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "c":
+            continue  # plate and wire estimates
+        if kind != "x" or len(words) != 6 or words[3].lower() != "cap_cmim":
+            raise NetlistError(f"unexpected line in caparray: {line}")
+        top, bottom = words[1].lower(), words[2].lower()
+        name = top[:-1]
+        if name not in counts or top != name + "t" or bottom != name + "b":
+            raise NetlistError(f"unit on unknown nets: {line}")
+        size = _sizes(words[4:], words[0])
+        if unit is None:
+            unit = size
+        elif size != unit:
+            raise NetlistError(f"{words[0]} differs from the unit size {unit}")
+        counts[name] += 1
+    missing = [name for name, count in counts.items() if count == 0]
+    if missing:
+        raise NetlistError(f"no units for {', '.join(missing)}")
+    return counts, unit
+
+
+def read_trim_unit(path):
+    """Return (w_um, l_um) of the trim's unit capacitor, from its .param line."""
+    body = _subckt_body(Path(path).read_text(), "trim")
+    values = {}
+    for line in body:
+        words = line.replace(" = ", "=").split()
+        if words[0].lower() != ".param":
+            continue
+        for field in words[1:]:
+            key, _, value = field.partition("=")
+            values[key.lower()] = value
+    try:
+        width = float(values["unit_w"].rstrip("u"))
+        length = float(values["unit_l"].rstrip("u"))
+    except (KeyError, ValueError) as error:
+        raise NetlistError(f"trim unit size unreadable: {error}") from error
+    return width, length

@@ -1,0 +1,61 @@
+"""Figures of the response and distortion benches, from the output samples that ngspice wrote."""
+
+import argparse
+import math
+import os
+from pathlib import Path
+
+from . import netlist, spectrum, waveform, zdomain
+
+SETTLE = 4e-3
+SAMPLES = 100  # a 10 ms window, so bin k is k x 100 Hz
+TONE_AMPLITUDE = 0.1
+TONE_BINS = {"100": 1, "1k": 10, "2k5": 25, "3k5": 35, "4k5": 45}
+THD_BIN = 2  # 200 Hz
+
+
+def output_samples(run_dir):
+    table = waveform.read_table(Path(run_dir) / "out.txt")
+    if "v(out)" not in table:
+        raise waveform.WaveformError("out.txt has no v(out) column")
+    instants = waveform.phase2_instants(SETTLE, SAMPLES)
+    return waveform.sample(table["time"], table["v(out)"], instants)
+
+
+def response_figures(samples, counts):
+    gains = {name: 20 * math.log10(spectrum.tone_amplitude(samples, index) / TONE_AMPLITUDE)
+             for name, index in TONE_BINS.items()}
+    ideal_1k = float(zdomain.gain_db(counts, [1000])[0])
+    return {
+        "gain_100_db": gains["100"],
+        "gain_1k_err_db": gains["1k"] - ideal_1k,
+        "atten_2k5_db": gains["100"] - gains["2k5"],
+        "atten_3k5_db": gains["100"] - gains["3k5"],
+        "atten_4k5_db": gains["100"] - gains["4k5"],
+    }
+
+
+def thd_figures(samples):
+    return {"thd_db": 20 * math.log10(spectrum.thd(samples, THD_BIN))}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["response", "thd"])
+    parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--caparray", default="design/caparray.spice")
+    args = parser.parse_args(argv)
+    if not args.run_dir:
+        parser.error("no run folder: set SIGNOFF_DIR or give --run-dir")
+    samples = output_samples(args.run_dir)
+    if args.bench == "response":
+        counts, _ = netlist.read_counts(args.caparray)
+        figures = response_figures(samples, counts)
+    else:
+        figures = thd_figures(samples)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()

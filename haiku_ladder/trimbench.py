@@ -1,0 +1,113 @@
+"""Trim bench: one ngspice session a mismatch sample, code 0 then the chosen code."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import netlist, trim, waveform
+
+SETTLE = 4e-3
+SAMPLES = 10
+STOP = "5m"
+DONE = "TRIM_RUN_DONE"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+DECK = """offset trim of the lowpass
+.include {header}
+.include {cells}
+.include benches/include/filter_bench.inc
+.param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0
+
+vdd vdd 0 {{vdd}}
+vtrim0 code0 0 {{trim0*vdd}}
+vtrim1 code1 0 {{trim1*vdd}}
+vtrim2 code2 0 {{trim2*vdd}}
+vtrim3 code3 0 {{trim3*vdd}}
+vtrim4 code4 0 {{trim4*vdd}}
+xdut vdd 0 agnd clk in out code0 code1 code2 code3 code4 lowpass
+
+* Input held at agnd
+vin in_source 0 {{vdd/2}}
+rin in_source in 1k
+.end
+"""
+
+
+def spice_init(root):
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi / name}" for name in OSDI]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{root}' )")
+    return "\n".join(lines) + "\n"
+
+
+def run_commands(code):
+    bits = trim.code_bits(code)
+    setting = "".join(f"alterparam trim{index}={bit}\n" for index, bit in enumerate(bits))
+    return (
+        f"{setting}reset\n"
+        f"tran 1u {STOP}\n"
+        f"wrdata code{code:+d}.txt v(out) v(agnd)\n"
+        f"echo {DONE}\n"
+    )
+
+
+def offset(path):
+    table = waveform.read_table(path)
+    instants = waveform.phase2_instants(SETTLE, SAMPLES)
+    out = waveform.sample(table["time"], table["v(out)"], instants)
+    agnd = waveform.sample(table["time"], table["v(agnd)"], instants)
+    return float(np.mean(out - agnd))
+
+
+def wait_done(process, log):
+    for line in process.stdout:
+        log.write(line)
+        if line.strip() == DONE:
+            return
+    raise RuntimeError("ngspice ended before the run finished")
+
+
+def main():
+    root = Path.cwd()
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    counts, array_unit = netlist.read_counts(root / "design/caparray.spice")
+    lsb = trim.nominal_lsb(counts, array_unit, netlist.read_trim_unit(root / "design/trim.spice"), vdd)
+
+    (run_dir / ".spiceinit").write_text(spice_init(root))
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], cells=os.environ["SIGNOFF_NETLIST"])
+    (run_dir / "trim.sp").write_text(deck)
+
+    with open(run_dir / "ngspice.log", "w") as log:
+        process = subprocess.Popen(
+            ["ngspice", "-p", "trim.sp"], cwd=run_dir, text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        process.stdin.write("set wr_singlescale\nset wr_vecnames\nsave v(out) v(agnd)\n")
+        process.stdin.write(run_commands(0))
+        process.stdin.flush()
+        wait_done(process, log)
+        untrimmed = offset(run_dir / "code+0.txt")
+
+        code = trim.choose_code(untrimmed, lsb)
+        process.stdin.write(run_commands(code) + "quit\n")
+        process.stdin.flush()
+        wait_done(process, log)
+        process.stdin.close()
+        for line in process.stdout:
+            log.write(line)
+        if process.wait() != 0:
+            raise RuntimeError(f"ngspice exited with {process.returncode}")
+        trimmed = offset(run_dir / f"code{code:+d}.txt")
+
+    print(f"offset_untrimmed_mv = {untrimmed * 1e3:.3f}")
+    print(f"trim_code = {code}")
+    print(f"offset_mv = {trimmed * 1e3:.3f}")
+    print(f"trim_lsb_mv = {lsb * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

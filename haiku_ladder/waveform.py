@@ -1,0 +1,60 @@
+"""Reader of ngspice wrdata tables and sampling of the filter's output."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+CLOCK_PERIOD = 100e-6
+FIRST_RISE = 50e-6  # the bench clock's first rising edge, the start of phase 1
+SAMPLE_LEAD = 1e-6  # samples are taken this long before each rising edge, late in phase 2
+
+
+class WaveformError(ValueError):
+    pass
+
+
+def read_table(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames: {name: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise WaveformError(f"{path}: too few lines")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise WaveformError(f"{path}: header does not start with time")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise WaveformError(f"{path}:{number}: {len(fields)} columns, expected {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError as error:
+            raise WaveformError(f"{path}:{number}: {error}") from error
+        if not all(math.isfinite(value) for value in row):
+            raise WaveformError(f"{path}:{number}: value not finite")
+        rows.append(row)
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise WaveformError(f"{path}: time is not increasing")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def sample(time, values, instants):
+    """Linear interpolation at each instant, which must lie inside the record."""
+    instants = np.asarray(instants)
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise WaveformError(
+            f"samples from {instants.min():.6g} s to {instants.max():.6g} s "
+            f"lie outside the record ({time[0]:.6g} s to {time[-1]:.6g} s)")
+    return np.interp(instants, time, values)
+
+
+def phase2_instants(settle, count):
+    """End-of-phase-2 sampling instants after the settling time."""
+    first = math.ceil((settle - FIRST_RISE + SAMPLE_LEAD) / CLOCK_PERIOD - 1e-9)
+    edges = FIRST_RISE + CLOCK_PERIOD * np.arange(first, first + count)
+    return edges - SAMPLE_LEAD

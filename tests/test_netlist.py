@@ -1,0 +1,55 @@
+from pathlib import Path
+
+import pytest
+
+from haiku_ladder import netlist
+
+CASES = Path(__file__).parent / "cases"
+SMALL = (CASES / "caparray_small.spice").read_text()
+
+
+def write(tmp_path, text):
+    path = tmp_path / "caparray.spice"
+    path.write_text(text)
+    return path
+
+
+def test_counts_and_unit_of_a_small_array():
+    counts, unit = netlist.read_counts(CASES / "caparray_small.spice")
+    assert counts["ck1"] == 2
+    assert counts["ck2"] == 3
+    assert counts["cin"] == 1
+    assert unit == (5.0, 5.0)
+
+
+def test_unit_of_another_size_fails(tmp_path):
+    path = write(tmp_path, SMALL.replace("xck3_1 ck3t ck3b cap_cmim w=5u", "xck3_1 ck3t ck3b cap_cmim w=6u"))
+    with pytest.raises(netlist.NetlistError, match="unit size"):
+        netlist.read_counts(path)
+
+
+def test_unit_on_a_foreign_net_fails(tmp_path):
+    path = write(tmp_path, SMALL.replace("xc32_1 c32t c32b", "xc32_1 c32t c23b"))
+    with pytest.raises(netlist.NetlistError, match="unknown nets"):
+        netlist.read_counts(path)
+
+
+def test_garbled_line_fails(tmp_path):
+    path = write(tmp_path, SMALL.replace("xcd3_1 cd3t cd3b cap_cmim w=5u l=5u", "xcd3_1 cd3t cd3b w=5u l=5u"))
+    with pytest.raises(netlist.NetlistError):
+        netlist.read_counts(path)
+
+
+def test_truncated_netlist_fails(tmp_path):
+    path = write(tmp_path, SMALL.split("xck3_1")[0])
+    with pytest.raises(netlist.NetlistError, match="no complete subcircuit"):
+        netlist.read_counts(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        netlist.read_counts(tmp_path / "absent.spice")
+
+
+def test_cmim_value_of_the_array_unit():
+    assert netlist.cmim_farads(9.33, 9.33) == pytest.approx(132.06e-15, rel=1e-3)

@@ -1,0 +1,68 @@
+import numpy as np
+import pytest
+
+from haiku_ladder import waveform
+
+
+def write_table(path, time, values, header=" time v(out)"):
+    rows = "\n".join(f" {t:.9e} {v:.9e}" for t, v in zip(time, values))
+    path.write_text(header + "\n" + rows + "\n")
+    return path
+
+
+def test_reads_and_samples_a_ramp(tmp_path):
+    time = np.linspace(0, 1e-3, 101)
+    path = write_table(tmp_path / "out.txt", time, 2 * time)
+    table = waveform.read_table(path)
+    assert waveform.sample(table["time"], table["v(out)"], [0.25e-3])[0] == pytest.approx(0.5e-3)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(waveform.WaveformError, match="no such"):
+        waveform.read_table(tmp_path / "out.txt")
+
+
+def test_truncated_last_line_fails(tmp_path):
+    path = write_table(tmp_path / "out.txt", np.linspace(0, 1, 10), np.zeros(10))
+    text = path.read_text()
+    path.write_text(text[: text.rstrip().rfind(" ")])
+    with pytest.raises(waveform.WaveformError, match="columns"):
+        waveform.read_table(path)
+
+
+def test_garbled_value_fails(tmp_path):
+    path = write_table(tmp_path / "out.txt", np.linspace(0, 1, 10), np.zeros(10))
+    path.write_text(path.read_text().replace("0.000000000e+00", "0.0000x0000e+00", 1))
+    with pytest.raises(waveform.WaveformError):
+        waveform.read_table(path)
+
+
+def test_not_a_number_fails(tmp_path):
+    values = np.zeros(10)
+    values[4] = np.nan
+    path = write_table(tmp_path / "out.txt", np.linspace(0, 1, 10), values)
+    with pytest.raises(waveform.WaveformError, match="finite"):
+        waveform.read_table(path)
+
+
+def test_header_without_time_fails(tmp_path):
+    path = write_table(tmp_path / "out.txt", np.linspace(0, 1, 10), np.zeros(10), header=" v(out) time")
+    with pytest.raises(waveform.WaveformError, match="header"):
+        waveform.read_table(path)
+
+
+def test_record_that_ends_early_fails(tmp_path):
+    time = np.linspace(0, 5e-3, 50)
+    table = waveform.read_table(write_table(tmp_path / "out.txt", time, np.zeros(50)))
+    with pytest.raises(waveform.WaveformError, match="outside"):
+        waveform.sample(table["time"], table["v(out)"], waveform.phase2_instants(4e-3, 100))
+
+
+def test_phase2_instants_precede_each_rising_edge():
+    instants = waveform.phase2_instants(4e-3, 100)
+    assert len(instants) == 100
+    assert instants[0] >= 4e-3
+    assert instants[0] == pytest.approx(4.049e-3)
+    assert np.allclose(np.diff(instants), 100e-6)
+    # each sample lies 1 us before a rising edge at 50 us + k 100 us, so late in phase 2
+    assert np.allclose((instants + 1e-6 - 50e-6) / 100e-6, np.round((instants + 1e-6 - 50e-6) / 100e-6))
