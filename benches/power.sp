@@ -1,16 +1,15 @@
 supply power of the running lowpass
 .include benches/include/filter_bench.inc
 
-vdd vdd 0 {vdd}
 xdut vdd 0 agnd clk in out 0 0 0 0 0 lowpass
 
-vtone tone 0 sin({vdd/2} 0.5 1k 0 0 0)
+vtone tone base sin(0 0.5 1k 0 0 0)
 rin tone in 1k
 
 * Ten periods of the 1 kHz input after 4 ms of settling
 .control
 save i(vdd) v(vdd)
-tran 1u 14m
+tran 5u 14m
 meas tran supply_current avg i(vdd) from=4m to=14m
 meas tran supply_voltage avg v(vdd) from=4m to=14m
 let supply_mw = -supply_current * supply_voltage * 1000

@@ -93,7 +93,7 @@ def read_trim_unit(path):
     body = _subckt_body(Path(path).read_text(), "trim")
     values = {}
     for line in body:
-        words = line.replace(" = ", "=").split()
+        words = line.split("$")[0].replace(" = ", "=").split()
         if words[0].lower() != ".param":
             continue
         for field in words[1:]:

@@ -1,11 +1,16 @@
-* Bench surroundings of the lowpass: agnd, clock and the ADC's sampling capacitor
+* Bench surroundings of the lowpass: supply, agnd, clock and the ADC's sampling capacitor
 .include design/trim.spice
 .include design/lowpass.spice
 
-vagnd agnd_source 0 {vdd/2}
+* The summing nodes have no DC path, so the run starts from a powered-down
+* operating point and ramps the supply in 10 us, as on the chip. The clock
+* stays low through the ramp, so the generator wakes up in phase 2.
+vdd vdd 0 pwl(0 0 10u {vdd})
+vagnd agnd_source 0 pwl(0 0 10u {vdd/2})
 ragnd agnd_source agnd 100
+vbase base 0 pwl(0 0 10u {vdd/2})
 
-* Starts low so that phase 2 comes first; rising edges at 50 us + k 100 us
+* Rising edges at 50 us + k 100 us
 vclock clock_source 0 pulse(0 {vdd} 50u 20n 20n 49.98u 100u)
 rclock clock_source clk 1k
 

@@ -1,0 +1,114 @@
+clock generator gaps, early-phase leads and supply current
+
+* SUPPLY, AGND AND CLOCK
+vdd vdd 0 {vdd}
+vagnd agndsrc 0 {vdd/2}
+ragnd agndsrc agnd 100
+vclk clksrc 0 pulse(0 {vdd} 50u 20n 20n {50u-20n} 100u)
+rclk clksrc clk 1k
+
+* GENERATOR
+xdut vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
+
+* SWITCH LOAD
+* Every output pair drives the gates of 20 transmission gates, as in the filter.
+.subckt gateload on onb vdd vss agnd
+x01 agnd agnd on onb vdd vss tgate
+x02 agnd agnd on onb vdd vss tgate
+x03 agnd agnd on onb vdd vss tgate
+x04 agnd agnd on onb vdd vss tgate
+x05 agnd agnd on onb vdd vss tgate
+x06 agnd agnd on onb vdd vss tgate
+x07 agnd agnd on onb vdd vss tgate
+x08 agnd agnd on onb vdd vss tgate
+x09 agnd agnd on onb vdd vss tgate
+x10 agnd agnd on onb vdd vss tgate
+x11 agnd agnd on onb vdd vss tgate
+x12 agnd agnd on onb vdd vss tgate
+x13 agnd agnd on onb vdd vss tgate
+x14 agnd agnd on onb vdd vss tgate
+x15 agnd agnd on onb vdd vss tgate
+x16 agnd agnd on onb vdd vss tgate
+x17 agnd agnd on onb vdd vss tgate
+x18 agnd agnd on onb vdd vss tgate
+x19 agnd agnd on onb vdd vss tgate
+x20 agnd agnd on onb vdd vss tgate
+.ends gateload
+xload1 p1 p1b vdd 0 agnd gateload
+xload1e p1e p1eb vdd 0 agnd gateload
+xload2 p2 p2b vdd 0 agnd gateload
+xload2e p2e p2eb vdd 0 agnd gateload
+
+.options method=gear reltol=1e-4
+
+.control
+save vdd vdd#branch clk p1 p1b p1e p1eb p2 p2b p2e p2eb
+tran 1n 204u 0 500n
+
+* START-UP STATE
+* The clock starts low, so phase 2 must be high from the operating point on.
+let hi = v(vdd)[0]
+let start_error_v = max(max(max(abs(v(p2)[0]-hi), abs(v(p2e)[0]-hi)), max(abs(v(p1b)[0]-hi), abs(v(p1eb)[0]-hi))), max(max(abs(v(p2b)[0]), abs(v(p2eb)[0])), max(abs(v(p1)[0]), abs(v(p1e)[0]))))
+print start_error_v
+
+* NORMALIZED OUTPUTS
+let u1 = v(p1)/v(vdd)
+let u1b = v(p1b)/v(vdd)
+let u1e = v(p1e)/v(vdd)
+let u1eb = v(p1eb)/v(vdd)
+let u2 = v(p2)/v(vdd)
+let u2b = v(p2b)/v(vdd)
+let u2e = v(p2e)/v(vdd)
+let u2eb = v(p2eb)/v(vdd)
+
+* Every crossing has its own measure name. One that finds nothing leaves its vector
+* undefined, so the line that uses it fails and voids the run instead of reusing a value.
+* A gap runs from the last signal of one phase to leave its active level to the first
+* signal of the other phase to reach it.
+
+* FIRST PHASE 1 AFTER START
+meas tran te2 when u2=0.5 fall=1 td=49u
+meas tran tf1e when u1e=0.5 rise=1 td=49u
+let first_gap_ns = (tf1e - te2)*1e9
+print first_gap_ns
+
+* PHASE 1 TO PHASE 2, CLOCK FALLING AT 200 US
+meas tran ta1 when u1=0.5 fall=1 td=199u
+meas tran ta1e when u1e=0.5 fall=1 td=199u
+meas tran ta1b when u1b=0.5 rise=1 td=199u
+meas tran ta1eb when u1eb=0.5 rise=1 td=199u
+meas tran tb2 when u2=0.5 rise=1 td=199u
+meas tran tb2e when u2e=0.5 rise=1 td=199u
+meas tran tb2b when u2b=0.5 fall=1 td=199u
+meas tran tb2eb when u2eb=0.5 fall=1 td=199u
+let gap_ns = (min(min(tb2, tb2e), min(tb2b, tb2eb)) - max(max(ta1, ta1e), max(ta1b, ta1eb)))*1e9
+let lead_ns = (ta1 - ta1e)*1e9
+let leadb_ns = (ta1b - ta1eb)*1e9
+print gap_ns lead_ns leadb_ns
+
+* PHASE 2 TO PHASE 1, CLOCK RISING AT 150 US
+meas tran tc2 when u2=0.5 fall=1 td=149u
+meas tran tc2e when u2e=0.5 fall=1 td=149u
+meas tran tc2b when u2b=0.5 rise=1 td=149u
+meas tran tc2eb when u2eb=0.5 rise=1 td=149u
+meas tran td1 when u1=0.5 rise=1 td=149u
+meas tran td1e when u1e=0.5 rise=1 td=149u
+meas tran td1b when u1b=0.5 fall=1 td=149u
+meas tran td1eb when u1eb=0.5 fall=1 td=149u
+let gap_ns = (min(min(td1, td1e), min(td1b, td1eb)) - max(max(tc2, tc2e), max(tc2b, tc2eb)))*1e9
+let lead_ns = (tc2 - tc2e)*1e9
+let leadb_ns = (tc2b - tc2eb)*1e9
+print gap_ns lead_ns leadb_ns
+
+* PHASE LENGTHS
+meas tran tg2 when u2=0.5 rise=1 td=99u
+let phase1_us = (ta1 - td1)*1e6
+let phase2_us = (tc2 - tg2)*1e6
+print phase1_us phase2_us
+
+* SUPPLY CURRENT OVER ONE PERIOD
+meas tran idd avg vdd#branch from=100u to=200u
+let clock_idd_ua = -idd*1e6
+print clock_idd_ua
+.endc
+.end

@@ -1,0 +1,45 @@
+* Two-stage Miller OTA with an NMOS input pair
+.subckt ota vdd vss inp inn out ib
+
+* BIAS MIRROR
+xm0 ib ib vss vss sg13_hv_nmos w=4u l=4u ng=1            ; long L for mirror accuracy
+xm5a tail ib vss vss sg13_hv_nmos w=4u l=4u ng=1         ; tail 2 x ib
+xm5b tail ib vss vss sg13_hv_nmos w=4u l=4u ng=1
+
+* INPUT PAIR
+* NMOS leaves the tail 0.56 V at ss_cold with the inputs at 1.5 V, where a PMOS
+* pair would have about 0.5 V against vdd and a larger gate voltage.
+xm1 first inp tail vss sg13_hv_nmos w=10u l=5u ng=2      ; 50 um2, 1.4 mV offset sigma
+xm2 mirror inn tail vss sg13_hv_nmos w=10u l=5u ng=2
+
+* MIRROR LOAD
+xm3 mirror mirror vdd vdd sg13_hv_pmos w=8u l=7u ng=1    ; 56 um2, adds 0.4 mV of offset sigma
+xm4 first mirror vdd vdd sg13_hv_pmos w=8u l=7u ng=1
+
+* SECOND STAGE
+* Six copies of the load device carry six times its current, so the first stage
+* rests at the mirror's gate voltage and the systematic offset stays near zero.
+xm6a out first vdd vdd sg13_hv_pmos w=8u l=7u ng=1
+xm6b out first vdd vdd sg13_hv_pmos w=8u l=7u ng=1
+xm6c out first vdd vdd sg13_hv_pmos w=8u l=7u ng=1
+xm6d out first vdd vdd sg13_hv_pmos w=8u l=7u ng=1
+xm6e out first vdd vdd sg13_hv_pmos w=8u l=7u ng=1
+xm6f out first vdd vdd sg13_hv_pmos w=8u l=7u ng=1
+xm7a out ib vss vss sg13_hv_nmos w=4u l=4u ng=1          ; sink 6 x ib
+xm7b out ib vss vss sg13_hv_nmos w=4u l=4u ng=1
+xm7c out ib vss vss sg13_hv_nmos w=4u l=4u ng=1
+xm7d out ib vss vss sg13_hv_nmos w=4u l=4u ng=1
+xm7e out ib vss vss sg13_hv_nmos w=4u l=4u ng=1
+xm7f out ib vss vss sg13_hv_nmos w=4u l=4u ng=1
+
+* COMPENSATION
+* The nulling resistor is rppd because it moves only 2% from -40 to 85 C, while
+* rhigh falls by a quarter. About 39 kohm against 1/gm of 23 kohm puts the zero
+* in the left half-plane near 1.2 MHz, which keeps 70 deg at 0.6 uA and ff_hot.
+xrz first zero vss rppd w=1u l=150u
+xcc1 zero out cap_cmim w=36.6u l=36.6u                    ; 4 x 2.0 pF
+xcc2 zero out cap_cmim w=36.6u l=36.6u
+xcc3 zero out cap_cmim w=36.6u l=36.6u
+xcc4 zero out cap_cmim w=36.6u l=36.6u
+
+.ends ota

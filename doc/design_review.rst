@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second reading of the plan
+added one case (R7). Each row gives the failing case, its severity, the fix and
+the test or run that covers it. Parts that are not built yet are named as such
+and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - Each OTA's thermal noise is sampled every phase with a variance of about
+       F kT/(beta Cc). With Cc = 1 pF the three OTAs alone give about 235 uVrms
+       at the output, against 150 uVrms. A model that integrates .noise only to
+       5 kHz shows about 20 uV and passes such a circuit.
+     - Cc of 8.06 pF (four cap_cmim plates) with a 39 kohm rppd nulling resistor
+       in every OTA. The model must fold each OTA's noise over its closed-loop
+       bandwidth in both phases.
+     - The OTA netlist (Cc) and the stability bench (unity-gain frequency). The
+       model bench's noise_uvrms and the pytest case of a single-pole OTA are not
+       built yet (pending).
+   * - R2
+     - serious
+     - Whole-unit rounding of every capacitor mixes ratios of different
+       integrators in the DC gain. A 137 fF unit puts the gain at 100 Hz 0.55 dB
+       low, a 145 fF unit moves the notch to 3.22 kHz.
+     - One 132 fF unit (9.33 um square) and the searched counts. The model, the
+       response bench's reference and the trim search read the counts from
+       design/caparray.spice.
+     - ``tests/test_zdomain.py`` reads the counts from the netlist and checks the
+       gain at 100 Hz, the notch and the three attenuations. The response bench
+       at tt (passband_tt).
+   * - R3
+     - serious
+     - On a 1 ms supply ramp the reference settles before the supply reaches
+       90%, so a time measured from that point is negative, or the measure finds
+       no crossing.
+     - time_us is the later of the two moments minus the supply's moment, so it
+       is zero or positive. It is computed from vectors, not from a measure that
+       can fail.
+     - The startup bench at all three corners on both ramps, and the planted
+       fault ``startup_open``, which must fail both startup rows.
+   * - R4
+     - serious
+     - The summing nodes have no DC path, so the stability bench's operating
+       point rests on gmin and leakage, and the loop gain is taken around a
+       saturated OTA.
+     - Each OTA is closed at DC across its integrating capacitor, its output is
+       printed against agnd and held to 50 mV (row ota_operating_point). The
+       plan's 1 Tohm closure did not converge in ngspice (see the note on the
+       stability closure), so the bench closes with 1e9 H, which leaves the loop
+       unchanged from 100 Hz up.
+     - The stability bench at all three corners, both phases, with
+       op_offset_mv and loop_gain_100_db printed for each OTA.
+   * - R5
+     - minor
+     - OTA offsets reach the output with gains -2.58, -1.25 and +1.33, so 2 mV
+       per OTA gives 6.3 mV of output sigma and the trim covers only 3.8 sigma.
+       The trim LSB follows the rounded counts.
+     - Input pair 50 um2 and mirror 56 um2 per device (1.49 mV sigma over ten
+       samples of the OTA's block testbench). The trim search takes its LSB from
+       the counts and the trim's unit in the netlists.
+     - The trim bench's offset_untrimmed_mv over ten samples; the OTA's block
+       testbench ``benches/ota.sp`` with ten mismatch samples (run outside CI).
+   * - R6
+     - minor
+     - 10 ms of settling made each whole-filter run 20 ms, and CI would not
+       finish within 30 minutes.
+     - 4 ms of settling and 14 ms runs, 5 ms for each trim code.
+     - The bench times in the README, taken from the CI run.
+   * - R7
+     - serious
+     - The trim bench only applies the codes that its ten samples need, so the
+       upper range is rarely used. A trim3 left unconnected inside the trim
+       cell passes both offset rows while a part with 16 mV of offset keeps
+       12.8 mV after trim.
+     - Project rows that measure the output shift of each magnitude bit alone
+       and of codes +15 and -15 on transistors.
+     - Not built yet (pending).
