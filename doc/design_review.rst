@@ -55,9 +55,9 @@ and stand in ``signoff/pending``.
        saturated OTA.
      - Each OTA is closed at DC across its integrating capacitor, its output is
        printed against agnd and held to 50 mV (row ota_operating_point). The
-       plan's 1 Tohm closure did not converge in ngspice (see the note on the
-       stability closure), so the bench closes with 1e9 H, which leaves the loop
-       unchanged from 100 Hz up.
+       plan's 1 Tohm closure did not converge in ngspice, because the solver's
+       1 pS gmin at the summing node's junctions outweighs it, so the bench
+       closes with 1e9 H, which leaves the loop unchanged from 100 Hz up.
      - The stability bench at all three corners, both phases, with
        op_offset_mv and loop_gain_100_db printed for each OTA.
    * - R5
@@ -84,4 +84,5 @@ and stand in ``signoff/pending``.
        12.8 mV after trim.
      - Project rows that measure the output shift of each magnitude bit alone
        and of codes +15 and -15 on transistors.
-     - Not built yet (pending).
+     - The trim_steps bench at tt (row trim_steps, each shift within 2 mV of
+       its nominal value).

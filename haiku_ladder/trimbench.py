@@ -1,5 +1,6 @@
-"""Trim bench: one ngspice session a mismatch sample, code 0 then the chosen code."""
+"""Trim benches: one ngspice session a mismatch sample, code 0 first, then the chosen code or the steps."""
 
+import argparse
 import os
 import subprocess
 import sys
@@ -21,7 +22,6 @@ DECK = """offset trim of the lowpass
 .include benches/include/filter_bench.inc
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0
 
-vdd vdd 0 {{vdd}}
 vtrim0 code0 0 {{trim0*vdd}}
 vtrim1 code1 0 {{trim1*vdd}}
 vtrim2 code2 0 {{trim2*vdd}}
@@ -63,50 +63,71 @@ def offset(path):
     return float(np.mean(out - agnd))
 
 
-def wait_done(process, log):
-    for line in process.stdout:
-        log.write(line)
-        if line.strip() == DONE:
-            return
-    raise RuntimeError("ngspice ended before the run finished")
+STEP_CODES = (1, 2, 4, 8, 15, -15)
 
 
-def main():
+class Session:
+    """One ngspice process, so that a mismatch sample is kept across its runs."""
+
+    def __init__(self, run_dir, root):
+        self.run_dir = run_dir
+        (run_dir / ".spiceinit").write_text(spice_init(root))
+        deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], cells=os.environ["SIGNOFF_NETLIST"])
+        (run_dir / "trim.sp").write_text(deck)
+        self.log = open(run_dir / "ngspice.log", "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", "trim.sp"], cwd=run_dir, text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.process.stdin.write("set wr_singlescale\nset wr_vecnames\nsave v(out) v(agnd)\n")
+
+    def offset(self, code):
+        self.process.stdin.write(run_commands(code))
+        self.process.stdin.flush()
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == DONE:
+                return offset(self.run_dir / f"code{code:+d}.txt")
+        raise RuntimeError("ngspice ended before the run finished")
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        for line in self.process.stdout:
+            self.log.write(line)
+        self.log.close()
+        if self.process.wait() != 0:
+            raise RuntimeError(f"ngspice exited with {self.process.returncode}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--steps", action="store_true",
+                        help="measure the output shift of single bits and of full scale")
+    args = parser.parse_args(argv)
     root = Path.cwd()
-    run_dir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     counts, array_unit = netlist.read_counts(root / "design/caparray.spice")
     lsb = trim.nominal_lsb(counts, array_unit, netlist.read_trim_unit(root / "design/trim.spice"), vdd)
 
-    (run_dir / ".spiceinit").write_text(spice_init(root))
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], cells=os.environ["SIGNOFF_NETLIST"])
-    (run_dir / "trim.sp").write_text(deck)
-
-    with open(run_dir / "ngspice.log", "w") as log:
-        process = subprocess.Popen(
-            ["ngspice", "-p", "trim.sp"], cwd=run_dir, text=True,
-            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        process.stdin.write("set wr_singlescale\nset wr_vecnames\nsave v(out) v(agnd)\n")
-        process.stdin.write(run_commands(0))
-        process.stdin.flush()
-        wait_done(process, log)
-        untrimmed = offset(run_dir / "code+0.txt")
-
+    session = Session(Path(os.environ["SIGNOFF_DIR"]), root)
+    untrimmed = session.offset(0)
+    if args.steps:
+        shifts = {code: session.offset(code) - untrimmed for code in STEP_CODES}
+    else:
         code = trim.choose_code(untrimmed, lsb)
-        process.stdin.write(run_commands(code) + "quit\n")
-        process.stdin.flush()
-        wait_done(process, log)
-        process.stdin.close()
-        for line in process.stdout:
-            log.write(line)
-        if process.wait() != 0:
-            raise RuntimeError(f"ngspice exited with {process.returncode}")
-        trimmed = offset(run_dir / f"code{code:+d}.txt")
+        trimmed = session.offset(code)
+    session.close()
 
-    print(f"offset_untrimmed_mv = {untrimmed * 1e3:.3f}")
-    print(f"trim_code = {code}")
-    print(f"offset_mv = {trimmed * 1e3:.3f}")
-    print(f"trim_lsb_mv = {lsb * 1e3:.3f}")
+    print(f"trim_lsb_mv = {lsb * 1e3:.4f}")
+    if args.steps:
+        for code, shift in shifts.items():
+            name = f"p{code}" if code > 0 else f"m{-code}"
+            print(f"trim_shift_{name}_mv = {shift * 1e3:.3f}")
+            print(f"trim_step_error_mv = {(shift - code * lsb) * 1e3:.3f}")
+    else:
+        print(f"offset_untrimmed_mv = {untrimmed * 1e3:.3f}")
+        print(f"trim_code = {code}")
+        print(f"offset_mv = {trimmed * 1e3:.3f}")
 
 
 if __name__ == "__main__":

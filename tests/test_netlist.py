@@ -53,3 +53,17 @@ def test_missing_file_fails(tmp_path):
 
 def test_cmim_value_of_the_array_unit():
     assert netlist.cmim_farads(9.33, 9.33) == pytest.approx(132.06e-15, rel=1e-3)
+
+
+def test_trim_unit_from_its_param_line(tmp_path):
+    path = tmp_path / "trim.spice"
+    path.write_text(".subckt trim a b\n.param unit_w=1.55u unit_l=1.6u  ; one unit\n"
+                    "xc a b cap_cmim w={unit_w} l={unit_l}\n.ends trim\n")
+    assert netlist.read_trim_unit(path) == (1.55, 1.6)
+
+
+def test_trim_without_unit_size_fails(tmp_path):
+    path = tmp_path / "trim.spice"
+    path.write_text(".subckt trim a b\nxc a b cap_cmim w=1u l=1u\n.ends trim\n")
+    with pytest.raises(netlist.NetlistError, match="unreadable"):
+        netlist.read_trim_unit(path)

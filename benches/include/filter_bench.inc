@@ -17,4 +17,7 @@ rclock clock_source clk 1k
 * 57.7 um square is 5 pF
 xadc out 0 cap_cmim w=57.7u l=57.7u
 
-.options method=gear reltol=1e-4
+* 10 fF from every node to ground. Without it a Newton iterate across a clock
+* edge ran to tens of kV on a lightly loaded gate, the transistor model returned
+* NaN and ngspice could not recover at any step size.
+.options method=gear reltol=1e-4 cshunt=1e-14

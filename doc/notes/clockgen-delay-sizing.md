@@ -1,5 +1,9 @@
 # Clock generator: gap and lead too short in the first cut
 
-The first cut used l=20u for the gap nmos into 0.3 pF and l=4u for the lead pmos into 50 fF. The clocks bench gave a gap of 89 ns and a lead of 7.8 ns at tt (`signoff sim build/dev/clk.toml clocks --corner tt`), both under their windows of 100 to 500 ns and 20 to 100 ns.
+The first cut used l=20u for the gap nmos into 0.3 pF and l=4u for the lead pmos into 50 fF. The clocks bench gave a gap of 89 ns and a lead of 7.8 ns at tt (the clocks testbench at tt), both under their windows of 100 to 500 ns and 20 to 100 ns.
 
 The delays of these long-channel stages hardly move across corners (92, 89 and 84 ns for the gap at ss_cold, tt and ff_hot), because the higher mobility in the cold offsets the higher threshold and the lower supply. We therefore scaled the lengths in proportion and did not add margin for corner spread. The gap nmos went to l=40u into the same 0.3 pF and the lead pmos to l=12u into 0.1 pF. The gap is now 194 to 207 ns and the lead 44 to 50 ns over the three corners.
+
+## Later change for the whole filter
+
+In the whole filter the generator had two faults that its own testbench did not show (see the note on the whole-filter transient). The main phases rose together with the early ones, so the bottom plates of the switched capacitors moved while their top plates floated, and the 20 to 40 um devices belonged to the setting in which the transistor model returned NaN. The lead inverter now has a long NMOS as well as a long PMOS, so each main phase rises and falls after its early phase, and every delay device is at most 10 um long with four times the capacitance (1.2 pF for the gap, 0.4 pF for the lead). The clocks testbench gives a gap of 163 ns and a lead of 42 ns at tt, 167 and 45 ns at ss_cold, and 152 and 38 ns at ff_hot.

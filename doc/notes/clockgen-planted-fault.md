@@ -4,4 +4,4 @@ The first delay inverter of each phase had a long nmos (w=0.5u, l=40u) and a sho
 
 We lengthened the pmos of that inverter to l=20u, which matches its delay to the nmos one and delays both edges by about the same time. The gap now comes from the loop alone. With the faulty cross-coupling the gap is -85 ns at tt, -97 ns at ss_cold and -75 ns at ff_hot, and the correct generator keeps 194 to 207 ns.
 
-The fault was checked with a copy of the generator in build/dev (clockgen_fault.spice, NOR inputs n1 and n2 swapped in for p1 and p2) and `signoff sim build/dev/fault.toml clocks --corner tt`, then at ss_cold and ff_hot.
+The fault is the patch tests/faults/clock_gap_lost.patch (NOR inputs n1 and n2 in place of p1 and p2), run with the clocks testbench at tt, ss_cold and ff_hot.

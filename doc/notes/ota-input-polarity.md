@@ -2,7 +2,7 @@
 
 ## Failure
 
-The first netlist of the OTA rested with its output at the supply in the unity-feedback testbench, and the reported offset was 1643 mV (`signoff sim build/dev/ota.toml ota --corner tt`).
+The first netlist of the OTA rested with its output at the supply in the unity-feedback testbench, and the reported offset was 1643 mV (the OTA testbench benches/ota.sp at tt).
 
 ## Cause
 

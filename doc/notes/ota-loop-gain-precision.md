@@ -2,7 +2,7 @@
 
 ## Failure
 
-The first phase margins from the double-injection bench read about 430 deg at tt, and the loop gain at 1 mHz came out near 1 dB instead of the 93 dB open-loop gain (`signoff sim build/dev/ota.toml ota --corner tt`).
+The first phase margins from the double-injection bench read about 430 deg at tt, and the loop gain at 1 mHz came out near 1 dB instead of the 93 dB open-loop gain (the OTA testbench benches/ota.sp at tt).
 
 ## Cause
 

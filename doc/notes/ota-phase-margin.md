@@ -2,7 +2,7 @@
 
 ## Failure
 
-With 5 uA in the second stage and a 26 kohm nulling resistor (rppd, 100 um long), case a reached only 62.7 deg at tt with 0.6 uA of bias, and 66.5 deg at 1 uA (`signoff sim build/dev/ota.toml ota --corner tt`). The fast corner is worse because 1/gm of the second stage rises with temperature while rppd stays flat.
+With 5 uA in the second stage and a 26 kohm nulling resistor (rppd, 100 um long), case a reached only 62.7 deg at tt with 0.6 uA of bias, and 66.5 deg at 1 uA (the OTA testbench benches/ota.sp at tt). The fast corner is worse because 1/gm of the second stage rises with temperature while rppd stays flat.
 
 ## Cause
 

@@ -2,24 +2,24 @@
 
 ## Design
 
-The trim cell places 15 unit cap_cmim (1.55 um square, 3.85 fF) in four binary groups on one top-plate node. The top plate goes to the summing node on p1e and to agnd on p2e. Each selected bottom plate swings between agnd and vss on the main phases, in the order that the sign bit selects, and an unselected bottom plate stays on agnd. The vss and agnd switches of each bit are driven by a pair of cross-coupled NOR gates, so they never close together, also when a trim bit changes in mid-phase.
+The trim cell places 15 unit cap_cmim (1.55 um square, 3.85 fF) in four binary groups on one top-plate node. The top plate goes to the summing node on p1e and to agnd on p2e. Each selected bottom plate goes to vss in one main phase and to agnd in the other, in the order that the sign bit selects, and an unselected bottom plate stays on agnd. The main phases rise and fall after the early ones, so a bottom plate only moves while the top plate is held.
 
 ## Results
 
-Charge drawn from the summing node over one period (positive raises the output), from `signoff sim build/dev/trim.toml trim_cell --corner C`. Each run takes about 100 s.
+Charge drawn from the summing node over one period (positive raises the output), from the trim_cell testbench (benches/trim_cell.sp) at tt, about 30 s a run:
 
 | Code | 0 | +1 | +2 | +4 | +8 | +15 | -1 | -15 | step |
 |---|---|---|---|---|---|---|---|---|---|
-| tt (fC) | 0.23 | 6.51 | 12.80 | 25.36 | 50.56 | 92.99 | -5.95 | -92.91 | 6.20 |
-| ss_cold (fC) | 0.05 | 6.29 | 12.52 | 24.98 | 49.93 | 91.87 | -6.15 | -93.25 | 6.17 |
-| ff_hot (fC) | 0.18 | 6.38 | 12.64 | 25.10 | 50.05 | 92.38 | -5.90 | -91.70 | 6.14 |
+| tt (fC) | 0.00 | 6.20 | 12.37 | 24.69 | 49.40 | 92.61 | -6.28 | -93.42 | 6.20 |
 
-The step is (q at +15 less q at -15)/30. The code-independent charge at code 0 is 0.05 to 0.23 fC, under 4% of a step.
+The step is (q at +15 less q at -15)/30. The sum of the single bits (92.65 fC) agrees with code +15 within 0.1%. The corners were run only on the first cut below.
 
-## Top plate left floating
+## First cut: a floating top plate and a slow cell
 
-The first cut moved the bottom plates on the rising edge of the main phase, which rises together with the early phase. The bottom plates therefore moved before the top-plate switch was on, and with all 15 units the floating top plate swung to 0.17 V (and to near vdd for negative codes). The steps lost linearity (all 15 units gave 4.4% less than the sum of the single bits at tt), and runs stopped with 'timestep too small' at agnd at one corner or another. The inverters that make the vss and agnd phase signals now have a slow rise (0.5/12 um PMOS into 0.1 pF, about 40 ns) and a fast fall. The bottom plates then move after the top plate is connected and stop with the main phase. All 15 units now give 1.7% less than the single bits at tt.
+The first cut drove the bottom plates from the main phases while the early and main phases still rose together. The bottom plates moved before the top-plate switch was on, the floating top plate swung close to the rails, all 15 units gave 4.4% less than the sum of the single bits at tt, and runs stopped with a timestep too small. It was mended inside the cell with a 40 ns delay on the bottom-plate drive and a cross-coupled NOR pair for each bit, 130 transistors in all, and then gave a step of 6.20, 6.17 and 6.14 fC at tt, ss_cold and ff_hot.
+
+In the whole filter that cell cost about as much simulation time as the rest of the filter, and its latches kept the operating point from converging. The clock generator now delays both edges of the main phases, which removes the cause at the source, so the cell went back to plain gating (84 transistors) and bits that are set while the clock runs are taken as static.
 
 ## Testbench settings
 
-The top plates float for 100 ns between phases. Without `rshunt=1e13` the ss_cold run crawled near 100 us and was stopped after 14 minutes. The shunt puts less than 0.02 fC a period on the summing node.
+The top plates float for 100 ns between phases. Without `rshunt=1e13` the ss_cold run crawled near 100 us. The shunt puts less than 0.02 fC a period on the summing node.
