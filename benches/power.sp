@@ -10,9 +10,13 @@ rin tone in 1k
 .control
 save i(vdd) v(vdd)
 tran 5u 14m
-meas tran supply_current avg i(vdd) from=4m to=14m
-meas tran supply_voltage avg v(vdd) from=4m to=14m
-let supply_mw = -supply_current * supply_voltage * 1000
-echo "supply_mw = $&supply_mw"
+* A run that stopped early prints no figure
+let run_end = time[length(time) - 1]
+if run_end > 13.9e-3
+  meas tran supply_current avg i(vdd) from=4m to=14m
+  meas tran supply_voltage avg v(vdd) from=4m to=14m
+  let supply_mw = -supply_current * supply_voltage * 1000
+  echo "supply_mw = $&supply_mw"
+end
 .endc
 .end

@@ -3,6 +3,7 @@
 import argparse
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -99,6 +100,23 @@ class Session:
             raise RuntimeError(f"ngspice exited with {self.process.returncode}")
 
 
+def single_offset(run_dir, root, code):
+    run_dir.mkdir(exist_ok=True)
+    session = Session(run_dir, root)
+    try:
+        return session.offset(code)
+    finally:
+        session.close()
+
+
+def step_offsets(run_dir, root):
+    """Each code in a session of its own, all at once: the steps run on nominal models, so no sample is shared."""
+    codes = (0,) + STEP_CODES
+    with ThreadPoolExecutor(max_workers=len(codes)) as pool:
+        futures = {code: pool.submit(single_offset, run_dir / f"code{code:+d}", root, code) for code in codes}
+        return {code: future.result() for code, future in futures.items()}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--steps", action="store_true",
@@ -109,14 +127,17 @@ def main(argv=None):
     counts, array_unit = netlist.read_counts(root / "design/caparray.spice")
     lsb = trim.nominal_lsb(counts, array_unit, netlist.read_trim_unit(root / "design/trim.spice"), vdd)
 
-    session = Session(Path(os.environ["SIGNOFF_DIR"]), root)
-    untrimmed = session.offset(0)
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
     if args.steps:
-        shifts = {code: session.offset(code) - untrimmed for code in STEP_CODES}
+        offsets = step_offsets(run_dir, root)
+        untrimmed = offsets.pop(0)
+        shifts = {code: offsets[code] - untrimmed for code in STEP_CODES}
     else:
+        session = Session(run_dir, root)
+        untrimmed = session.offset(0)
         code = trim.choose_code(untrimmed, lsb)
         trimmed = session.offset(code)
-    session.close()
+        session.close()
 
     print(f"trim_lsb_mv = {lsb * 1e3:.4f}")
     if args.steps:

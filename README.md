@@ -20,7 +20,44 @@ The filter is an LDI leapfrog simulation of a doubly terminated LC ladder. Three
 
 ## Results
 
-All figures are from the schematic (transistors, with estimated plate and wire loads on the capacitor array); no layout is drawn yet. RESULTS_TABLE
+The figures come from `signoff run signoff/filter.toml` of 2026-12-24, the run before this landing, and are from the schematic: transistors, with estimated plate and wire loads on the capacitor array. No layout is drawn yet. Each row is the worst value over the corners that the row names; rows that are not met, or not measured at a corner, stand in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| passband_tt, gain at 100 Hz | within 0.5 dB | -0.006 dB | | | met |
+| gain_1k, against the ideal response of the counts | within 0.5 dB | 0.011 dB | not measured | 0.009 dB | open at ss_cold |
+| atten_2k5 | at least 25 dB | 32.0 dB | not measured | 32.0 dB | open at ss_cold |
+| atten_3k5 | at least 25 dB | 37.9 dB | not measured | 37.9 dB | open at ss_cold |
+| atten_4k5 | at least 25 dB | 33.9 dB | not measured | 33.9 dB | open at ss_cold |
+| thd, 1 Vpp at 200 Hz | at most -60 dB | | -96.1 dB | -95.2 dB | met |
+| offset_trimmed, 10 samples | within 3 mV | worst 0.82 mV | | | met |
+| offset_untrimmed, 10 samples | reported | -14.7 to 5.7 mV | | | reported |
+| pm_ota1, pm_ota2, pm_ota3 | at least 55 deg | 81.3 deg | not measured | 79.6 deg | open at ss_cold |
+| startup_current | at least 0.5 uA | 1.00 uA | 0.75 uA | 1.33 uA | met |
+| startup_time | at most 100 us | 0.28 us | 0.33 us | 0.20 us | met |
+| power | at most 0.5 mW | not measured | | | open |
+| noise, model_agreement, ripple | | | | | the model is not built |
+| ota_operating_point (project) | within 50 mV of agnd | -0.005 mV | not measured | -0.004 mV | open at ss_cold |
+| clock_gap (project) | 100 to 500 ns | 163 ns | 167 ns | 152 ns | met |
+| clock_lead (project) | 20 to 100 ns | 42 ns | 45 ns | 38 ns | met |
+| trim_steps (project) | within 2 mV | not measured | | | open |
+
+"Not measured" means that the run stopped before its end. At ss_cold the response transient stopped at 2.05 ms and the stability bench's second operating point did not converge, at tt the power transient stopped at 3.15 ms, and in the trim_steps bench the run of code -15 stopped during the supply ramp. The cause is in the note on the whole-filter transient (doc/notes/filter-transient-nan.md).
+
+Bench times on 8 cores, from the same run, each run sharing the cores with seven others:
+
+| Bench | Time of one run | Runs |
+|---|---|---|
+| response | 15 min (tt, ff_hot); ss_cold stopped after 3 min | 3 |
+| thd | 15 to 19 min | 2 |
+| power | stopped after 3 min | 1 |
+| trim | 11 to 13 min a sample | 10 |
+| trim_steps | 34 min with the codes one after another; the codes now run side by side | 1 |
+| stability | 10 s (4 min at ss_cold, where it fails) | 3 |
+| startup | 2 to 4 s | 3 |
+| clocks | 11 s | 3 |
+
+The spec check took 54 min in that run, so CI does not yet finish within 30 minutes. Most of the time goes to the clock generator's edges, which need several hundred time points every clock period.
 
 ## Commands
 

@@ -15,3 +15,7 @@ The failing step size was delmin/8, the branch where Newton has failed at every 
 - The whole-filter benches give every node 10 fF to ground (`cshunt`), which bounds the Newton step on lightly loaded gates. It is small against the nets it touches: the summing nodes carry several pF and the phase lines about 20 fF of gates.
 
 With these, the response deck at tt ran 2 ms without a stop in 107 s. A tighter truncation tolerance (trtol=1) also ran 3 ms but took 88 s per simulated ms and stopped at 4.75 ms of a full run.
+
+## Still open
+
+The fix is not complete. In the signoff run of 2026-12-24 the response transient at ss_cold stopped at 2.05 ms and the power transient at tt at 3.15 ms, both on a clock edge, while the response at tt and ff_hot, both distortion runs and all ten trim samples ran through. The same ss_cold deck with 100 fF from every node ran past that point to 3 ms, which suggests the Newton step is still too free on some node; it was not adopted in this run. Voltage limiting in the transistor model, or sharper clock generator outputs, would remove the cause rather than damp it.
