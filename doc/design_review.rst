@@ -59,7 +59,8 @@ and stand in ``signoff/pending``.
        1 pS gmin at the summing node's junctions outweighs it, so the bench
        closes with 1e9 H, which leaves the loop unchanged from 100 Hz up.
      - The stability bench at all three corners, both phases, with
-       op_offset_mv and loop_gain_100_db printed for each OTA.
+       op_offset_mv and loop_gain_100_db printed for each OTA. The second
+       phase's operating point does not converge at ss_cold yet (listed open).
    * - R5
      - minor
      - OTA offsets reach the output with gains -2.58, -1.25 and +1.33, so 2 mV
@@ -75,7 +76,8 @@ and stand in ``signoff/pending``.
      - 10 ms of settling made each whole-filter run 20 ms, and CI would not
        finish within 30 minutes.
      - 4 ms of settling and 14 ms runs, 5 ms for each trim code.
-     - The bench times in the README, taken from the CI run.
+     - The bench times in the README, from a full signoff run. That run's spec
+       check took 54 min, so the 30 minutes are not met yet (listed open).
    * - R7
      - serious
      - The trim bench only applies the codes that its ten samples need, so the
@@ -85,4 +87,5 @@ and stand in ``signoff/pending``.
      - Project rows that measure the output shift of each magnitude bit alone
        and of codes +15 and -15 on transistors.
      - The trim_steps bench at tt (row trim_steps, each shift within 2 mV of
-       its nominal value).
+       its nominal value). Its run of code -15 still stops during the supply
+       ramp, so the row stands open.
