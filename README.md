@@ -5,18 +5,23 @@ haiku-ladder is a third-order elliptic switched-capacitor lowpass for the readou
 The filter is an LDI leapfrog simulation of a doubly terminated LC ladder. Three stray-insensitive SC integrators work on two non-overlapping phases, single-ended about agnd = vdd/2, which comes from outside like the clock. Integrators 1 and 3 transfer in phase 1 and integrator 2 in phase 2. Both terminations are pre-distorted to g = 1.15 to make up for their half-sample delay, and every capacitor is a whole number of one 132 fF unit.
 
 ```
-            trim0..4                        clk
-               |                             |
-           +-------+      +-------+      +----------+     p1 p1e p2 p2e
-           | trim  |      | bias  |      | clockgen |---> and complements,
-           +-------+      +-------+      +----------+     to every switch
-               |           ib1..3
-               v              v
-  in --Cin--> [ INT 1 ] --C21--> [ INT 2 ] --C32--> [ INT 3 ] --+--> out
-                ^  |  <--C12------  ^  ^  ------C23-->  |  ^    |
-                |  +-------------------|--------Cx31----+  |    |
-                +--Cd1 (own output)    +--Cd3, Cx13 -------+----+
+                         clk                         trim0..4
+                          |                              |
+                    +----------+     +------+       +-------+
+                    | clockgen |     | bias |       | trim  |
+                    +----------+     +------+       +-------+
+                 p1 p1e p2 p2e    ib1 ib2 ib3           | charge into INT 3
+                 to every switch   to the OTAs          v
+                 +---------+       +---------+       +---------+
+     in --Cin--> |  INT 1  |--C21->|  INT 2  |--C32->|  INT 3  |--+--> out
+                 | phase 1 |<-C12--| phase 2 |<-C23--| phase 1 |  |
+                 +---------+       +---------+       +---------+  |
+                   ^   |                               ^   |      |
+                   |   +------------ Cx31 -------------+   |    5 pF (ADC)
+                   +---------------- Cx13 -----------------+
 ```
+
+Each integrator is an OTA with its integrating capacitor and bottom-plate switched inputs; integrators 1 and 3 also damp themselves through Cd1 and Cd3. Cx13 and Cx31 are the unswitched feed-through capacitors of the ladder's series branch.
 
 ## Results
 
@@ -58,6 +63,16 @@ Bench times on 8 cores, from the same run, each run sharing the cores with seven
 | clocks | 11 s | 3 |
 
 The spec check took 54 min in that run, so CI does not yet finish within 30 minutes. Most of the time goes to the clock generator's edges, which need several hundred time points every clock period.
+
+## Planted faults
+
+Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project.
+
+| Fault | Must fail | Last run |
+|---|---|---|
+| Miller capacitor returned to vss | pm_ota1, pm_ota2, pm_ota3 | not judged: the rows are unmeasured at ss_cold without the fault (at tt the margins fall to 25 to 45 deg with it) |
+| Start-up device's gate tied to vss | startup_current, startup_time | caught |
+| NOR cross-coupling taken before the delay chains | clock_gap | caught |
 
 ## Commands
 
