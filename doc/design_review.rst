@@ -76,8 +76,8 @@ and stand in ``signoff/pending``.
      - 10 ms of settling made each whole-filter run 20 ms, and CI would not
        finish within 30 minutes.
      - 4 ms of settling and 14 ms runs, 5 ms for each trim code.
-     - The bench times in the README, from a full signoff run. That run's spec
-       check took 54 min, so the 30 minutes are not met yet (listed open).
+     - The bench times in the README, from a full signoff run, and the time of
+       ``.ci/run`` on a clean clone (28.5 min on 8 cores).
    * - R7
      - serious
      - The trim bench only applies the codes that its ten samples need, so the

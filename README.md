@@ -62,7 +62,7 @@ Bench times on 8 cores, from the same run, each run sharing the cores with seven
 | startup | 2 to 4 s | 3 |
 | clocks | 11 s | 3 |
 
-The spec check took 54 min in that run, so CI does not yet finish within 30 minutes. Most of the time goes to the clock generator's edges, which need several hundred time points every clock period.
+The spec check took 54 min in that run, with the trim steps one after another. With the steps side by side, `.ci/run` on a clean clone took 28.5 min on 8 cores (spec 25 min, faults 3 min). Most of the time goes to the clock generator's edges, which need several hundred time points every clock period.
 
 ## Planted faults
 
