@@ -6,15 +6,15 @@ xdut vdd 0 agnd clk in out 0 0 0 0 0 lowpass
 vtone tone base sin(0 0.5 1k 0 0 0)
 rin tone in 1k
 
-* Ten periods of the 1 kHz input after 4 ms of settling
+* One period of the 1 kHz input (ten clock periods) after 4 ms of settling
 .control
 save i(vdd) v(vdd)
-tran 5u 14m
+tran 5u 5m
 * A run that stopped early prints no figure
 let run_end = time[length(time) - 1]
-if run_end > 13.9e-3
-  meas tran supply_current avg i(vdd) from=4m to=14m
-  meas tran supply_voltage avg v(vdd) from=4m to=14m
+if run_end > 4.99e-3
+  meas tran supply_current avg i(vdd) from=4m to=5m
+  meas tran supply_voltage avg v(vdd) from=4m to=5m
   let supply_mw = -supply_current * supply_voltage * 1000
   echo "supply_mw = $&supply_mw"
 end

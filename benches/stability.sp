@@ -86,8 +86,13 @@ xadc out 0 cap_cmim w=57.7u l=57.7u
 
 * SUPPLIES AND PHASES
 vdd vdd 0 {vdd}
-vagnd agnd_source 0 {vdd/2}
-ragnd agnd_source agnd 100
+
+* agnd is vdd/2 behind 100 ohm in its Norton form. A voltage source would add its
+* branch current, only the pA leakage into agnd, to the convergence test, and the
+* last Newton iterates of the three loops move that current by more than abstol.
+iagnd 0 agnd {vdd/2/100}
+ragnd agnd 0 100
+
 .param phase=1
 vphase1 ph1 0 {phase == 1 ? vdd : 0}
 vphase1b ph1b 0 {phase == 1 ? 0 : vdd}
@@ -107,6 +112,9 @@ xint3 vdd agnd ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b ib3 test3 fixture3
 foreach phase 1 2
   alterparam phase=$phase
   reset
+
+  * the phase markers let the log check find each phase's operating points
+  echo "begin phase $phase"
   op
   let agnd_level = v(agnd)
   let offset1 = 1000 * (v(xint1.v1) - agnd_level)
@@ -131,6 +139,7 @@ foreach phase 1 2
     echo "ugf_khz = $&ugf_khz"
     echo "loop_gain_100_db = $&low_gain"
   end
+  echo "end phase $phase"
 end
 .endc
 .end

@@ -3,8 +3,7 @@
 
 * BIAS MIRROR
 xm0 ib ib vss vss sg13_hv_nmos w=4u l=4u ng=1            ; long L for mirror accuracy
-xm5a tail ib vss vss sg13_hv_nmos w=4u l=4u ng=1         ; tail 2 x ib
-xm5b tail ib vss vss sg13_hv_nmos w=4u l=4u ng=1
+xm5 tail ib vss vss sg13_hv_nmos w=8u l=4u ng=2          ; tail 2 x ib
 
 * INPUT PAIR
 * NMOS leaves the tail 0.56 V at ss_cold with the inputs at 1.5 V, where a PMOS
@@ -17,20 +16,10 @@ xm3 mirror mirror vdd vdd sg13_hv_pmos w=8u l=7u ng=1    ; 56 um2, adds 0.4 mV o
 xm4 first mirror vdd vdd sg13_hv_pmos w=8u l=7u ng=1
 
 * SECOND STAGE
-* Six copies of the load device carry six times its current, so the first stage
+* Six fingers of the load device carry six times its current, so the first stage
 * rests at the mirror's gate voltage and the systematic offset stays near zero.
-xm6a out first vdd vdd sg13_hv_pmos w=8u l=7u ng=1
-xm6b out first vdd vdd sg13_hv_pmos w=8u l=7u ng=1
-xm6c out first vdd vdd sg13_hv_pmos w=8u l=7u ng=1
-xm6d out first vdd vdd sg13_hv_pmos w=8u l=7u ng=1
-xm6e out first vdd vdd sg13_hv_pmos w=8u l=7u ng=1
-xm6f out first vdd vdd sg13_hv_pmos w=8u l=7u ng=1
-xm7a out ib vss vss sg13_hv_nmos w=4u l=4u ng=1          ; sink 6 x ib
-xm7b out ib vss vss sg13_hv_nmos w=4u l=4u ng=1
-xm7c out ib vss vss sg13_hv_nmos w=4u l=4u ng=1
-xm7d out ib vss vss sg13_hv_nmos w=4u l=4u ng=1
-xm7e out ib vss vss sg13_hv_nmos w=4u l=4u ng=1
-xm7f out ib vss vss sg13_hv_nmos w=4u l=4u ng=1
+xm6 out first vdd vdd sg13_hv_pmos w=48u l=7u ng=6
+xm7 out ib vss vss sg13_hv_nmos w=24u l=4u ng=6         ; sink 6 x ib
 
 * COMPENSATION
 * The nulling resistor is rppd because it moves only 2% from -40 to 85 C, while

@@ -75,9 +75,11 @@ and stand in ``signoff/pending``.
      - minor
      - 10 ms of settling made each whole-filter run 20 ms, and CI would not
        finish within 30 minutes.
-     - 4 ms of settling and 14 ms runs, 5 ms for each trim code.
-     - The bench times in the README, from a full signoff run, and the time of
-       ``.ci/run`` on a clean clone (28.5 min on 8 cores).
+     - 4 ms of settling and 14 ms runs for the response and distortion, 5 ms
+       for the power, and 4 + 1 ms at the first trim code with 2 + 1 ms for
+       each further code in the same run.
+     - The bench times and core-minutes in the README, from ``.ci/run`` on a
+       clean clone.
    * - R7
      - serious
      - The trim bench only applies the codes that its ten samples need, so the

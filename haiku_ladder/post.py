@@ -1,4 +1,4 @@
-"""Figures of the response and distortion benches, from the output samples that ngspice wrote."""
+"""Figures of the response, distortion and stability benches, from what ngspice wrote."""
 
 import argparse
 import math
@@ -12,6 +12,12 @@ SAMPLES = 100  # a 10 ms window, so bin k is k x 100 Hz
 TONE_AMPLITUDE = 0.1
 TONE_BINS = {"100": 1, "1k": 10, "2k5": 25, "3k5": 35, "4k5": 45}
 THD_BIN = 2  # 200 Hz
+PHASES = (1, 2)
+FALLBACK_TEXT = ("transient op", "operating point could not", "operating point failed", "dc solution failed")
+
+
+class LogError(Exception):
+    """A simulation log that cannot be judged."""
 
 
 def output_samples(run_dir):
@@ -39,14 +45,34 @@ def thd_figures(samples):
     return {"thd_db": 20 * math.log10(spectrum.thd(samples, THD_BIN))}
 
 
+def operating_point_flags(log_text, phases=PHASES):
+    """1 for each phase whose operating points all converged without the transient fallback, else 0."""
+    lines = [line.strip() for line in log_text.splitlines()]
+    flags = {}
+    for phase in phases:
+        try:
+            begin = lines.index(f"begin phase {phase}")
+            end = lines.index(f"end phase {phase}", begin)
+        except ValueError:
+            raise LogError(f"the log holds no complete phase {phase}") from None
+        block = " ".join(lines[begin + 1:end]).lower()
+        flags[phase] = int(not any(text in block for text in FALLBACK_TEXT))
+    return flags
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["response", "thd"])
+    parser.add_argument("bench", choices=["response", "thd", "stability"])
     parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--caparray", default="design/caparray.spice")
     args = parser.parse_args(argv)
     if not args.run_dir:
         parser.error("no run folder: set SIGNOFF_DIR or give --run-dir")
+    if args.bench == "stability":
+        log_text = (Path(args.run_dir) / "run.log").read_text()
+        for flag in operating_point_flags(log_text).values():
+            print(f"op_true = {flag}")
+        return
     samples = output_samples(args.run_dir)
     if args.bench == "response":
         counts, _ = netlist.read_counts(args.caparray)

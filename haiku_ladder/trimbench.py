@@ -1,9 +1,9 @@
-"""Trim benches: one ngspice session a mismatch sample, code 0 first, then the chosen code or the steps."""
+"""Trim benches: one ngspice session and one transient a mismatch sample, code 0 first."""
 
 import argparse
 import os
+import resource
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -11,32 +11,106 @@ import numpy as np
 
 from . import netlist, trim, waveform
 
-SETTLE = 4e-3
+FIRST_SETTLE = 4e-3
+NEXT_SETTLE = 2e-3
+WINDOW = 1e-3
 SAMPLES = 10
-STOP = "5m"
+BIT_DELAY = 25e-6  # bits change in the middle of phase 2, away from every clock edge
+BIT_RISE = 20e-9
+MAX_STEP = "5u"
+STEP_CODES = (1, 2, 4, 8, 15, -15)
 DONE = "TRIM_RUN_DONE"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+BITS = len(trim.code_bits(0))
+VECTORS = " ".join(["v(out)", "v(agnd)"] + [f"v(code{bit})" for bit in range(BITS)])
 
 DECK = """offset trim of the lowpass
 .include {header}
 .include {cells}
 .include benches/include/filter_bench.inc
-.param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0
 
-vtrim0 code0 0 {{trim0*vdd}}
-vtrim1 code1 0 {{trim1*vdd}}
-vtrim2 code2 0 {{trim2*vdd}}
-vtrim3 code3 0 {{trim3*vdd}}
-vtrim4 code4 0 {{trim4*vdd}}
+{sources}
 xdut vdd 0 agnd clk in out code0 code1 code2 code3 code4 lowpass
 
-* Input held at agnd
-vin in_source 0 {{vdd/2}}
-rin in_source in 1k
+* Input held at agnd, ramped with the supply
+rin base in 1k
 .end
 """
 
 
+class TrimRunError(RuntimeError):
+    pass
+
+
+# WINDOWS
+def window_start(index):
+    if index == 0:
+        return 0.0
+    return FIRST_SETTLE + WINDOW + (index - 1) * (NEXT_SETTLE + WINDOW)
+
+
+def window_end(index):
+    return window_start(index) + (FIRST_SETTLE if index == 0 else NEXT_SETTLE) + WINDOW
+
+
+def window_instants(index):
+    settle = FIRST_SETTLE if index == 0 else NEXT_SETTLE
+    return waveform.phase2_instants(window_start(index) + settle, SAMPLES)
+
+
+def bit_waves(codes, vdd):
+    """PWL points (time, volts) of each trim bit, with code k from the bit change of window k on."""
+    levels = [[bit * vdd for bit in trim.code_bits(code)] for code in codes]
+    waves = [[(0.0, level)] for level in levels[0]]
+    for index in range(1, len(codes)):
+        change = window_start(index) + BIT_DELAY
+        for bit, wave in enumerate(waves):
+            wave.append((change, levels[index - 1][bit]))
+            wave.append((change + BIT_RISE, levels[index][bit]))
+    return waves
+
+
+def pwl_text(wave):
+    return " ".join(f"{time:.9g} {volts:.6g}" for time, volts in wave)
+
+
+def bit_sources(codes, vdd):
+    return "\n".join(
+        f"vtrim{bit} code{bit} 0 pwl({pwl_text(wave)})" for bit, wave in enumerate(bit_waves(codes, vdd)))
+
+
+def bit_alters(codes, vdd):
+    """Replace the bit waves on the same time grid, so that each source still sets its breakpoints."""
+    return "".join(
+        f"alter @vtrim{bit}[pwl] = [ {pwl_text(wave)} ]\n" for bit, wave in enumerate(bit_waves(codes, vdd)))
+
+
+# MEASUREMENT
+def window_offset(table, index, code, vdd):
+    """Mean of out - agnd over the window's phase-2 samples, with the record reaching the window's end."""
+    time = table["time"]
+    end = window_end(index)
+    if time[-1] < end * (1 - 1e-9):
+        raise waveform.WaveformError(f"the run ended at {time[-1]:.6g} s, before the window's end at {end:.6g} s")
+    instants = window_instants(index)
+
+    # An alter that ngspice refused leaves the old code in place, so the bits are read back.
+    for bit, level in enumerate(trim.code_bits(code)):
+        seen = waveform.sample(time, table[f"v(code{bit})"], instants)
+        if np.any(np.abs(seen - level * vdd) > 0.01 * vdd):
+            raise TrimRunError(f"trim{bit} is not at code {code} in window {index}")
+
+    out = waveform.sample(time, table["v(out)"], instants)
+    agnd = waveform.sample(time, table["v(agnd)"], instants)
+    return float(np.mean(out - agnd))
+
+
+def window_offsets(path, codes, vdd):
+    table = waveform.read_table(path)
+    return [window_offset(table, index, code, vdd) for index, code in enumerate(codes)]
+
+
+# SESSION
 def spice_init(root):
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"]
@@ -45,76 +119,68 @@ def spice_init(root):
     return "\n".join(lines) + "\n"
 
 
-def run_commands(code):
-    bits = trim.code_bits(code)
-    setting = "".join(f"alterparam trim{index}={bit}\n" for index, bit in enumerate(bits))
-    return (
-        f"{setting}reset\n"
-        f"tran 1u {STOP}\n"
-        f"wrdata code{code:+d}.txt v(out) v(agnd)\n"
-        f"echo {DONE}\n"
-    )
-
-
-def offset(path):
-    table = waveform.read_table(path)
-    instants = waveform.phase2_instants(SETTLE, SAMPLES)
-    out = waveform.sample(table["time"], table["v(out)"], instants)
-    agnd = waveform.sample(table["time"], table["v(agnd)"], instants)
-    return float(np.mean(out - agnd))
-
-
-STEP_CODES = (1, 2, 4, 8, 15, -15)
-
-
 class Session:
-    """One ngspice process, so that a mismatch sample is kept across its runs."""
+    """One ngspice process in pipe mode, so that a transient can pause for a decision and resume."""
 
-    def __init__(self, run_dir, root):
+    def __init__(self, run_dir, root, codes, vdd):
         self.run_dir = run_dir
+        run_dir.mkdir(parents=True, exist_ok=True)
         (run_dir / ".spiceinit").write_text(spice_init(root))
-        deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], cells=os.environ["SIGNOFF_NETLIST"])
+        deck = DECK.format(
+            header=os.environ["SIGNOFF_HEADER"], cells=os.environ["SIGNOFF_NETLIST"],
+            sources=bit_sources(codes, vdd))
         (run_dir / "trim.sp").write_text(deck)
         self.log = open(run_dir / "ngspice.log", "w")
         self.process = subprocess.Popen(
             ["ngspice", "-p", "trim.sp"], cwd=run_dir, text=True,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.process.stdin.write("set wr_singlescale\nset wr_vecnames\nsave v(out) v(agnd)\n")
+        # Twelve digits, because the default eight resolve only 100 ps after 10 ms, near the shortest steps.
+        self.send(f"set wr_singlescale\nset wr_vecnames\nset numdgt=12\nsave {VECTORS}\n")
 
-    def offset(self, code):
-        self.process.stdin.write(run_commands(code))
+    def send(self, commands):
+        self.process.stdin.write(f"{commands}echo {DONE}\n")
         self.process.stdin.flush()
         for line in self.process.stdout:
             self.log.write(line)
             if line.strip() == DONE:
-                return offset(self.run_dir / f"code{code:+d}.txt")
-        raise RuntimeError("ngspice ended before the run finished")
+                return
+        raise TrimRunError("ngspice ended before the commands finished")
+
+    def write(self, name):
+        self.send(f"wrdata {name} {VECTORS}\n")
+        return self.run_dir / name
 
     def close(self):
-        self.process.stdin.write("quit\n")
-        self.process.stdin.close()
-        for line in self.process.stdout:
-            self.log.write(line)
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            for line in self.process.stdout:
+                self.log.write(line)
         self.log.close()
         if self.process.wait() != 0:
-            raise RuntimeError(f"ngspice exited with {self.process.returncode}")
+            raise TrimRunError(f"ngspice exited with {self.process.returncode}")
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"ngspice used {cpu.ru_utime + cpu.ru_stime:.0f} s of CPU", file=sys.stderr)
+
+    def abort(self):
+        self.process.kill()
+        self.process.wait()
+        self.log.close()
 
 
-def single_offset(run_dir, root, code):
-    run_dir.mkdir(exist_ok=True)
-    session = Session(run_dir, root)
-    try:
-        return session.offset(code)
-    finally:
-        session.close()
+def step_offsets(session, codes, vdd):
+    session.send(f"tran {MAX_STEP} {window_end(len(codes) - 1):.9g}\n")
+    return dict(zip(codes, window_offsets(session.write("steps.txt"), codes, vdd)))
 
 
-def step_offsets(run_dir, root):
-    """Each code in a session of its own, all at once: the steps run on nominal models, so no sample is shared."""
-    codes = (0,) + STEP_CODES
-    with ThreadPoolExecutor(max_workers=len(codes)) as pool:
-        futures = {code: pool.submit(single_offset, run_dir / f"code{code:+d}", root, code) for code in codes}
-        return {code: future.result() for code, future in futures.items()}
+def production_trim(session, lsb, vdd):
+    """Stop after the code-0 window, choose the code, and continue the same transient at that code."""
+    session.send(f"stop when time > {window_end(0):.9g}\ntran {MAX_STEP} {window_end(1):.9g}\n")
+    untrimmed = window_offsets(session.write("untrimmed.txt"), (0,), vdd)[0]
+    code = trim.choose_code(untrimmed, lsb)
+    session.send(f"{bit_alters((0, code), vdd)}delete all\nresume\n")
+    trimmed = window_offsets(session.write("trimmed.txt"), (0, code), vdd)[1]
+    return untrimmed, code, trimmed
 
 
 def main(argv=None):
@@ -127,21 +193,22 @@ def main(argv=None):
     counts, array_unit = netlist.read_counts(root / "design/caparray.spice")
     lsb = trim.nominal_lsb(counts, array_unit, netlist.read_trim_unit(root / "design/trim.spice"), vdd)
 
-    run_dir = Path(os.environ["SIGNOFF_DIR"])
-    if args.steps:
-        offsets = step_offsets(run_dir, root)
-        untrimmed = offsets.pop(0)
-        shifts = {code: offsets[code] - untrimmed for code in STEP_CODES}
-    else:
-        session = Session(run_dir, root)
-        untrimmed = session.offset(0)
-        code = trim.choose_code(untrimmed, lsb)
-        trimmed = session.offset(code)
-        session.close()
+    codes = (0,) + STEP_CODES if args.steps else (0, 0)
+    session = Session(Path(os.environ["SIGNOFF_DIR"]), root, codes, vdd)
+    try:
+        if args.steps:
+            offsets = step_offsets(session, codes, vdd)
+        else:
+            untrimmed, code, trimmed = production_trim(session, lsb, vdd)
+    except Exception:
+        session.abort()
+        raise
+    session.close()
 
     print(f"trim_lsb_mv = {lsb * 1e3:.4f}")
     if args.steps:
-        for code, shift in shifts.items():
+        for code in STEP_CODES:
+            shift = offsets[code] - offsets[0]
             name = f"p{code}" if code > 0 else f"m{-code}"
             print(f"trim_shift_{name}_mv = {shift * 1e3:.3f}")
             print(f"trim_step_error_mv = {(shift - code * lsb) * 1e3:.3f}")

@@ -1,31 +1,96 @@
+import re
+
+import numpy as np
 import pytest
 
-from haiku_ladder import trimbench
+from haiku_ladder import trim, trimbench, waveform
+
+VDD = 3.3
 
 
-@pytest.mark.parametrize("code, bits", [(-10, "trim0=0 trim1=1 trim2=0 trim3=1 trim4=1"), (5, "trim0=1 trim1=0 trim2=1 trim3=0 trim4=0")])
-def test_run_commands_set_every_bit_then_reset(code, bits):
-    commands = trimbench.run_commands(code).splitlines()
-    settings = [line.split()[1] for line in commands if line.startswith("alterparam")]
-    assert " ".join(settings) == bits
-    assert commands[len(settings)] == "reset"
-    assert f"code{code:+d}.txt" in trimbench.run_commands(code)
-
-
-def test_offset_is_the_mean_of_late_phase2_samples(tmp_path):
-    path = tmp_path / "code+0.txt"
+def write_record(path, codes, levels, end, step=5e-6):
+    """out - agnd holds levels[k] from the start of window k, and the bits follow codes."""
+    waves = trimbench.bit_waves(codes, VDD)
     rows = []
-    step = 0.5e-6
-    for index in range(int(5.2e-3 / step)):
+    for index in range(int(round(end / step)) + 1):
         time = index * step
-        rows.append(f" {time:.9e} {1.65 + 0.004:.9e} {1.65:.9e}")
-    path.write_text(" time v(out) v(agnd)\n" + "\n".join(rows) + "\n")
-    assert trimbench.offset(path) == pytest.approx(0.004, abs=1e-9)
+        window = sum(1 for number in range(1, len(levels)) if time >= trimbench.window_start(number))
+        bits = [np.interp(time, *zip(*wave)) for wave in waves]
+        rows.append(" ".join(f"{value:.9e}" for value in [time, 1.65 + levels[window], 1.65] + bits))
+    path.write_text(f"time {trimbench.VECTORS}\n" + "\n".join(rows) + "\n")
+    return path
 
 
-def test_negative_offset_keeps_its_sign(tmp_path):
-    path = tmp_path / "code+0.txt"
-    step = 0.5e-6
-    rows = [f" {index * step:.9e} {1.65 - 0.007:.9e} {1.65:.9e}" for index in range(int(5.2e-3 / step))]
-    path.write_text(" time v(out) v(agnd)\n" + "\n".join(rows) + "\n")
-    assert trimbench.offset(path) == pytest.approx(-0.007, abs=1e-9)
+# BIT WAVES
+def test_each_window_holds_its_code_at_its_samples():
+    codes = (0, -10, 5, 15, -15)
+    waves = trimbench.bit_waves(codes, VDD)
+    for index, code in enumerate(codes):
+        instants = trimbench.window_instants(index)
+        assert instants[0] > trimbench.window_start(index) + trimbench.BIT_DELAY + 1.9e-3
+        assert instants[-1] < trimbench.window_end(index)
+        for bit, wave in zip(trim.code_bits(code), waves):
+            times, volts = zip(*wave)
+            assert np.interp(instants, times, volts) == pytest.approx([bit * VDD] * len(instants))
+
+
+def test_bits_are_low_through_the_supply_ramp():
+    for wave in trimbench.bit_waves((0,) + trimbench.STEP_CODES, VDD):
+        assert wave[0] == (0.0, 0.0)
+        assert wave[1][0] > 1e-3
+
+
+def pwl_times(text):
+    lists = re.findall(r"pwl\(([^)]*)\)", text) + re.findall(r"= \[([^]]*)\]", text)
+    return [[float(value) for value in points.split()[::2]] for points in lists]
+
+
+@pytest.mark.parametrize("code", [-10, 5])
+def test_alter_keeps_the_time_grid_of_the_deck(code):
+    deck = trimbench.bit_sources((0, 0), VDD)
+    alters = trimbench.bit_alters((0, code), VDD)
+    assert pwl_times(deck) == pwl_times(alters)
+    assert len(alters.splitlines()) == trimbench.BITS
+    levels = [float(line.split()[-2]) for line in alters.splitlines()]
+    assert levels == [bit * VDD for bit in trim.code_bits(code)]
+
+
+# OFFSETS
+@pytest.mark.parametrize("codes, levels", [((0, -4), (0.004, -0.0025)), ((0, 7), (-0.012, 0.0015))])
+def test_offset_of_each_window_keeps_its_sign(tmp_path, codes, levels):
+    path = write_record(tmp_path / "trimmed.txt", codes, levels, trimbench.window_end(1))
+    assert trimbench.window_offsets(path, codes, VDD) == pytest.approx(levels, abs=1e-9)
+
+
+def test_paused_record_gives_the_first_window(tmp_path):
+    path = write_record(tmp_path / "untrimmed.txt", (0,), (0.003,), trimbench.window_end(0) + 1e-7)
+    assert trimbench.window_offsets(path, (0,), VDD) == pytest.approx([0.003], abs=1e-9)
+
+
+def test_bits_left_at_the_old_code_fail(tmp_path):
+    path = write_record(tmp_path / "trimmed.txt", (0, 0), (-0.006, -0.006), trimbench.window_end(1))
+    with pytest.raises(trimbench.TrimRunError, match="not at code 4"):
+        trimbench.window_offsets(path, (0, 4), VDD)
+
+
+def test_record_that_stops_inside_the_last_window_fails(tmp_path):
+    path = write_record(tmp_path / "steps.txt", (0, 1), (0.001, 0.002), trimbench.window_end(1) - 20e-6)
+    with pytest.raises(waveform.WaveformError, match="before the window's end"):
+        trimbench.window_offsets(path, (0, 1), VDD)
+
+
+@pytest.mark.parametrize("garble, message", [(lambda line: line.rsplit(" ", 1)[0], "columns"),
+                                             (lambda line: line.replace("e-", "x-", 1), "could not convert"),
+                                             (lambda line: "nan " + line.split(" ", 1)[1], "not finite")])
+def test_garbled_record_fails(tmp_path, garble, message):
+    path = write_record(tmp_path / "steps.txt", (0, 1), (0.001, 0.002), trimbench.window_end(1))
+    lines = path.read_text().splitlines()
+    lines[700] = garble(lines[700])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(waveform.WaveformError, match=message):
+        trimbench.window_offsets(path, (0, 1), VDD)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(waveform.WaveformError, match="no such"):
+        trimbench.window_offsets(tmp_path / "steps.txt", (0,), VDD)

@@ -7,3 +7,7 @@ The delays of these long-channel stages hardly move across corners (92, 89 and 8
 ## Later change for the whole filter
 
 In the whole filter the generator had two faults that its own testbench did not show (see the note on the whole-filter transient). The main phases rose together with the early ones, so the bottom plates of the switched capacitors moved while their top plates floated, and the 20 to 40 um devices belonged to the setting in which the transistor model returned NaN. The lead inverter now has a long NMOS as well as a long PMOS, so each main phase rises and falls after its early phase, and every delay device is at most 10 um long with four times the capacitance (1.2 pF for the gap, 0.4 pF for the lead). The clocks testbench gives a gap of 163 ns and a lead of 42 ns at tt, 167 and 45 ns at ss_cold, and 152 and 38 ns at ff_hot.
+
+## Weak logic for the whole filter
+
+Every logic device of the generator is now 10 um long (0.5 um NMOS, 1 um PMOS), and so is every logic device of the trim. This is for the simulator, not for the timing (see the note on the whole-filter transient): each edge now takes about 10 ns, and a time step that lands on an edge no longer lets Newton throw the next node tens of volts past the rail. The slower gates lengthen both delays. The clocks testbench gives a gap of 225 ns and a lead of 53 ns at tt, 227 and 55 ns at ss_cold, and 217 and 49 ns at ff_hot, all inside their windows, and the planted fault with the cross-coupling taken before the delay chains still overlaps the phases by 24 ns at tt.

@@ -2,20 +2,30 @@
 
 ## Failure
 
-The first whole-filter runs of the response bench at tt stopped with "timestep too small" and "trouble with node agnd", either during the 10 us supply ramp or a few ns after a rising clock edge (for example at 550.007 us). Removing any one block, a different linear solver, gmin, pivoting options, an ideal resistor for rppd or an ideal capacitor for cap_cmim only moved the failure. The same filter ran cleanly with ideal phase sources.
+Whole-filter runs stopped with "timestep too small ... trouble with node agnd", always a few ns or a few hundred ns after a clock edge: the response at ss_cold at 2050 us, the power run at tt at 3150 us, the response at tt at 550 us in an earlier cut, and every run at reltol 1e-3 (at 300, 2150 and 2450 us). A shunt capacitance from every node (10 fF, then 100 fF in one trial) and trapezoidal integration moved the stops around but never removed them.
 
 ## Cause
 
-The failing step size was delmin/8, the branch where Newton has failed at every step size. A wrapper around the transistor model's evaluation showed the first NaN at 550.020 us, in the PMOS of a transmission gate whose gate (p1b) the Newton iterate had taken to about -160 kV after a 13 ns step across a clock generator transition. The PSP model has no voltage limiting and returns NaN there, and ngspice retries every smaller step from that NaN solution. "agnd" is only the first node that no source holds.
+We wrapped the kit's compiled PSP model in a small diagnostic library that prints every transistor whose terminal voltage leaves ±20 V during a Newton iteration, with the time, and ran the failing decks with it. It showed two things.
+
+- Newton runs away on the clock generator's and the trim logic's nodes whenever one time step spans a logic edge. A 0.45 um inverter drives about 250 uA into 10 to 30 fF, and the Newton update on its output is roughly that current times the step over the node's capacitance: with a 12 ns step, 20 to 50 V past the rail (for example clkb at -36 V, the phase-2 NOR output at -36 V). The stage that this node drives then sees a gate tens of volts past the rail and takes its own output to kV (p1 at -2 kV, p1b at -160 kV in an earlier run). PSP has no voltage limiting and returns NaN there, and ngspice cannot recover from a NaN solution at any smaller step. Most of these runaways recover, which is why the stops looked random.
+- At about one rising clock edge in five (350, 550, 750, 850, 2050, 2350 us ...) ngspice does not treat the pulse() source's edge as a breakpoint, so it does not cut the step there. The step after the edge was 6 ns where it is 2 ns at the other edges, and at ss_cold at 2050 us it was 0.5 us, which spans the whole clock edge and both of its non-overlap moments. Each stop seen at reltol 1e-4 was at one of these edges. A repeating PWL source has the same fault when its repeat starts on an edge, and none when the repeat starts on a flat part of the wave (checked over all 278 edges of a 14 ms run in a deck with the source alone).
 
 ## Fixes
 
-- The clock generator delays both edges of each main phase behind its early phase, so the bottom plates of every switched capacitor move only while the top plate is held.
-- No device is longer than 10 um. The bias start-up used single devices of 20 and 400 um and the clock generator's delays up to 40 um.
-- The whole-filter benches give every node 10 fF to ground (`cshunt`), which bounds the Newton step on lightly loaded gates. It is small against the nets it touches: the summing nodes carry several pF and the phase lines about 20 fF of gates.
+- The bench clock is a repeating PWL whose repeat starts 25 us into the period, on a flat part (benches/include/filter_bench.inc), so every edge is a breakpoint.
+- Every logic device of the clock generator and the trim is 10 um long, so each logic edge takes about 10 ns and the Newton update stays within a few volts of the rail. The remaining runaways in 4 ms at each corner are on the early phases alone (12 to 32 V on p1e and p2e, which drive only switch gates), and all of them recover.
+- The 10 fF from every node stays as the estimate of the wiring until layout. Without it the weak-logic filter also ran 4 ms at each corner at reltol 1e-3, with more runaways.
+- With these two changes the whole-filter benches run at reltol 1e-3 (they ran at 1e-4 before).
 
-With these, the response deck at tt ran 2 ms without a stop in 107 s. A tighter truncation tolerance (trtol=1) also ran 3 ms but took 88 s per simulated ms and stopped at 4.75 ms of a full run.
+## Measured
 
-## Still open
+Response deck at tt, 14 ms, on this machine with five to eight other runs on its cores:
 
-The fix is not complete. In the signoff run of 2026-12-24 the response transient at ss_cold stopped at 2.05 ms and the power transient at tt at 3.15 ms, both on a clock edge, while the response at tt and ff_hot, both distortion runs and all ten trim samples ran through. The same ss_cold deck with 100 fF from every node ran past that point to 3 ms, which suggests the Newton step is still too free on some node; it was not adopted in this run. Voltage limiting in the transistor model, or sharper clock generator outputs, would remove the cause rather than damp it.
+| Circuit and options | Time points | CPU | Per simulated ms |
+|---|---|---|---|
+| first cut, PWL clock, reltol 1e-4 | 109,581 | 852 s | 61 core-s |
+| weak logic and merged OTA devices, reltol 1e-4 | 120,616 | 761 s | 54 core-s |
+| weak logic and merged OTA devices, reltol 1e-3 | 48,571 | 324 s | 23 core-s |
+
+Every response figure of the last row is within 0.003 dB of the first (gain at 100 Hz -0.006 dB, gain error at 1 kHz 0.011 dB, attenuations 31.97, 37.90 and 33.87 dB). Four ms runs of the last configuration at ss_cold and ff_hot ran to their end (30 and 21 core-s per ms). The OTA's parallel copies were merged into multi-finger devices of the same total width (33 fewer transistors in the filter), which changed the output by at most 0.012 mV over 4 ms and saved 12% of the time.

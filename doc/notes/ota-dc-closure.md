@@ -12,4 +12,4 @@ A 1 pS path leaves the summing node almost floating. Gate leakage through 1 Tohm
 
 A 1 GH inductor replaces the resistor. It is a short at DC and above 100 Hz it is more than 1000 times the impedance of the 5 pF feedback capacitor, so it does not disturb the loop gain where the figures are taken. The bench also prints `ota_op_error_mv`, the largest distance of any DUT output from its target, which reads 0.014 mV at every corner once the operating point is right.
 
-The stability bench of the whole filter closes its summing nodes with at least 1 Tohm, so it can meet the same fallback. Its check of each output against agnd (50 mV) will catch a gross failure, but not the wrong supply current or bias of a transient operating point.
+The stability bench of the whole filter closes its summing nodes with the same inductor, and prints whether each phase's operating point converged without the transient fallback (see the note on the stability bench).
