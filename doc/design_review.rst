@@ -59,8 +59,9 @@ and stand in ``signoff/pending``.
        1 pS gmin at the summing node's junctions outweighs it, so the bench
        closes with 1e9 H, which leaves the loop unchanged from 100 Hz up.
      - The stability bench at all three corners, both phases, with
-       op_offset_mv and loop_gain_100_db printed for each OTA. The second
-       phase's operating point does not converge at ss_cold yet (listed open).
+       op_offset_mv and loop_gain_100_db printed for each OTA, and the row
+       stability_true_op, which fails when a phase's operating point came from
+       ngspice's transient fallback.
    * - R5
      - minor
      - OTA offsets reach the output with gains -2.58, -1.25 and +1.33, so 2 mV
@@ -89,5 +90,56 @@ and stand in ``signoff/pending``.
      - Project rows that measure the output shift of each magnitude bit alone
        and of codes +15 and -15 on transistors.
      - The trim_steps bench at tt (row trim_steps, each shift within 2 mV of
-       its nominal value). Its run of code -15 still stops during the supply
-       ramp, so the row stands open.
+       its nominal value).
+   * - R10
+     - serious
+     - The cost table left out the array's DRC, LVS and extraction, and it ran
+       the trim codes and the power average on less than 4 ms of settling.
+     - Every whole-filter run settles 4 ms from power-up, or continues from a
+       settled state in its own transient (the trim codes after the first).
+     - The README's per-bench core-minutes from ``.ci/run`` on a clean clone.
+       The array's checks are not built yet.
+   * - R11
+     - serious
+     - 160 core-minutes cannot be met at the first cut's 64 to 116
+       core-seconds per simulated ms.
+     - Slow logic edges, which let the whole-filter benches run at reltol 1e-3,
+       and merged OTA devices: 20 to 30 core-seconds per simulated ms (21 at
+       tt) in the clean-clone run, 74 core-minutes for the whole CI.
+     - The per-ms cost in the README and the note on the whole-filter
+       transient, and the total CPU time of ``.ci/run``.
+
+Repairs after the first cut
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - Whole-filter transients stopped a few ns or a few hundred ns after a
+       clock edge (response at ss_cold, power at tt), with a NaN in the
+       transistor model after a Newton runaway on a logic node.
+     - A clock source whose every edge is a breakpoint, and 10 um logic
+       devices in the clock generator and the trim.
+     - Every whole-filter bench at every corner that its rows name, in
+       ``signoff run``. A run that stops prints no figure and fails.
+   * - The stability bench fell back to a transient operating point at tt and
+       failed at ss_cold.
+     - agnd in Norton form, so that no source current of a few pA enters the
+       convergence test.
+     - Row stability_true_op at all three corners, and
+       ``tests/test_stability_log.py``.
+   * - The trim step bench started seven ngspice sessions at once, on cores
+       given to other runs.
+     - One transient a mismatch sample, with the trim bits as PWL sources.
+     - The trim and trim_steps benches in ``signoff run``.
+   * - The stability fixtures repeat each integrator's switches by hand.
+     - Not mended yet (open item integrator_cells).
+     - Not covered.
+   * - LU.b and the wide-line spacing rules.
+     - Checked by the kit's DRC deck in the sign-off of every drawn block, so
+       the project writes no script of its own for them.
+     - No block is drawn yet (open item own_rule_checks).

@@ -25,54 +25,64 @@ Each integrator is an OTA with its integrating capacitor and bottom-plate switch
 
 ## Results
 
-The figures come from `signoff run signoff/filter.toml` of 2026-12-24, the run before this landing, and are from the schematic: transistors, with estimated plate and wire loads on the capacitor array. No layout is drawn yet. Each row is the worst value over the corners that the row names; rows that are not met, or not measured at a corner, stand in `signoff/pending`.
+The figures come from `signoff run signoff/filter.toml` inside `.ci/run` on a clean clone of commit d4dd431 (2026-12-24, 8 cores, empty HOME), and are from the schematic: transistors, with estimated plate and wire loads on the capacitor array and 10 fF of wiring on every node. No layout is drawn yet. Each row gives the worst value at each corner that it names. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | passband_tt, gain at 100 Hz | within 0.5 dB | -0.006 dB | | | met |
-| gain_1k, against the ideal response of the counts | within 0.5 dB | 0.011 dB | not measured | 0.009 dB | open at ss_cold |
-| atten_2k5 | at least 25 dB | 32.0 dB | not measured | 32.0 dB | open at ss_cold |
-| atten_3k5 | at least 25 dB | 37.9 dB | not measured | 37.9 dB | open at ss_cold |
-| atten_4k5 | at least 25 dB | 33.9 dB | not measured | 33.9 dB | open at ss_cold |
-| thd, 1 Vpp at 200 Hz | at most -60 dB | | -96.1 dB | -95.2 dB | met |
-| offset_trimmed, 10 samples | within 3 mV | worst 0.82 mV | | | met |
-| offset_untrimmed, 10 samples | reported | -14.7 to 5.7 mV | | | reported |
-| pm_ota1, pm_ota2, pm_ota3 | at least 55 deg | 81.3 deg | not measured | 79.6 deg | open at ss_cold |
+| gain_1k, against the ideal response of the counts | within 0.5 dB | 0.011 dB | 0.013 dB | 0.009 dB | met on the schematic |
+| atten_2k5 | at least 25 dB | 31.97 dB | 31.93 dB | 32.01 dB | met |
+| atten_3k5 | at least 25 dB | 37.90 dB | 37.93 dB | 37.88 dB | met |
+| atten_4k5 | at least 25 dB | 33.87 dB | 33.88 dB | 33.87 dB | met |
+| thd, 1 Vpp at 200 Hz | at most -60 dB | | -95.6 dB | -93.8 dB | met |
+| offset_trimmed, 10 samples | within 3 mV | -0.52 to 0.70 mV | | | met |
+| offset_untrimmed, 10 samples | reported | -9.48 to 7.84 mV | | | reported |
+| pm_ota1 | at least 55 deg | 86.4 deg | 87.8 deg | 85.1 deg | met |
+| pm_ota2 | at least 55 deg | 83.1 deg | 85.7 deg | 80.7 deg | met |
+| pm_ota3 | at least 55 deg | 81.3 deg | 83.2 deg | 79.6 deg | met |
 | startup_current | at least 0.5 uA | 1.00 uA | 0.75 uA | 1.33 uA | met |
-| startup_time | at most 100 us | 0.28 us | 0.33 us | 0.20 us | met |
-| power | at most 0.5 mW | not measured | | | open |
+| startup_time | at most 100 us | 0.27 us | 0.33 us | 0.23 us | met |
+| power | at most 0.5 mW | 0.101 mW | | | met |
 | noise, model_agreement, ripple | | | | | the model is not built |
-| ota_operating_point (project) | within 50 mV of agnd | -0.005 mV | not measured | -0.004 mV | open at ss_cold |
-| clock_gap (project) | 100 to 500 ns | 163 ns | 167 ns | 152 ns | met |
-| clock_lead (project) | 20 to 100 ns | 42 ns | 45 ns | 38 ns | met |
-| trim_steps (project) | within 2 mV | not measured | | | open |
+| ota_operating_point (project) | within 50 mV of agnd | -0.005 mV | -0.006 mV | -0.004 mV | met |
+| stability_true_op (project) | 1 in both phases | 1 | 1 | 1 | met |
+| clock_gap (project) | 100 to 500 ns | 225 ns | 227 ns | 217 ns | met |
+| clock_lead (project) | 20 to 100 ns | 53 ns | 55 ns | 49 ns | met |
+| trim_steps (project) | within 2 mV | -0.049 to 0.011 mV | | | met |
 
-"Not measured" means that the run stopped before its end. At ss_cold the response transient stopped at 2.05 ms and the stability bench's second operating point did not converge, at tt the power transient stopped at 3.15 ms, and in the trim_steps bench the run of code -15 stopped during the supply ramp. The cause is in the note on the whole-filter transient (doc/notes/filter-transient-nan.md).
+The phase margin is the worse of the two phases. gain_1k is specified on the extracted array, which is not drawn yet, so the row is met on the schematic only and the array stands in the pending list (extracted_array). The clocks testbench's operating point converges only by ngspice's transient fallback (signoff prints a note), because the NOR latch holds two stable states at DC. The bench starts the clock from a defined level and checks that every phase starts at its rail (start_error_v), and the item stands in the pending list (clocks_operating_point).
 
-Bench times on 8 cores, from the same run, each run sharing the cores with seven others:
+## Simulation cost
 
-| Bench | Time of one run | Runs |
-|---|---|---|
-| response | 15 min (tt, ff_hot); ss_cold stopped after 3 min | 3 |
-| thd | 15 to 19 min | 2 |
-| power | stopped after 3 min | 1 |
-| trim | 11 to 13 min a sample | 10 |
-| trim_steps | 34 min with the codes one after another; the codes now run side by side | 1 |
-| stability | 10 s (4 min at ss_cold, where it fails) | 3 |
-| startup | 2 to 4 s | 3 |
-| clocks | 11 s | 3 |
+Every bench runs its simulations one after another, and signoff runs one run folder a worker. The times below are from the same clean-clone run, where eight runs shared 8 cores. Each ngspice run is one thread, so the time of a run is its core time.
 
-The spec check took 54 min in that run, with the trim steps one after another. With the steps side by side, `.ci/run` on a clean clone took 28.5 min on 8 cores (spec 25 min, faults 3 min). Most of the time goes to the clock generator's edges, which need several hundred time points every clock period.
+| Bench | Runs | Simulated ms each | Time of one run | Core-minutes |
+|---|---|---|---|---|
+| response | 3 | 14 | 4.9 min (tt), 6.5 min (ss_cold), 4.6 min (ff_hot) | 16.0 |
+| thd | 2 | 14 | 6.9 min (ss_cold), 4.8 min (ff_hot) | 11.7 |
+| power | 1 | 5 | 2.3 min | 2.3 |
+| trim | 10 | 8 (4 + 1 at code 0, 2 + 1 at the chosen code) | 3.0 to 3.7 min | 32.3 |
+| trim_steps | 1 | 23 (4 + 1, then 2 + 1 for each of six codes) | 9.5 min | 9.5 |
+| stability | 3 | | 3 to 6 s | 0.2 |
+| startup | 3 | | 1 to 2 s | 0.1 |
+| clocks | 3 | 0.2 | 15 s | 0.7 |
+| planted faults | 6 | | 21 s in all | 0.4 |
+
+The whole `.ci/run` used 74 core-minutes (4,437 s of user and system time) and took 16.4 min on 8 cores, of which the spec check took 16.0 min. One simulated ms of the whole filter now costs 20 to 30 core-seconds (21 at tt, 28 at ss_cold), against 64 to 116 on the first cut. The levers were each checked against the tt response (see the note on the whole-filter transient):
+- 10 um logic devices in the clock generator and the trim, whose slow edges let the transient run at reltol 1e-3 without stops, at 0.4 times the time points of 1e-4;
+- multi-finger OTA devices in place of parallel copies (12% less time);
+- the power average over one input period after 4 ms of settling;
+- the trim codes continued in one transient after the first 4 ms.
 
 ## Planted faults
 
-Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project.
+Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project. All three were caught in the clean-clone run.
 
 | Fault | Must fail | Last run |
 |---|---|---|
-| Miller capacitor returned to vss | pm_ota1, pm_ota2, pm_ota3 | not judged: the rows are unmeasured at ss_cold without the fault (at tt the margins fall to 25 to 45 deg with it) |
-| Start-up device's gate tied to vss | startup_current, startup_time | caught |
-| NOR cross-coupling taken before the delay chains | clock_gap | caught |
+| Miller capacitor returned to vss | pm_ota1, pm_ota2, pm_ota3 | caught: 20 to 37, 41 to 53 and 26 to 37 deg over the corners and phases |
+| Start-up device's gate tied to vss | startup_current, startup_time | caught: 3e-7 to 4e-5 uA, 301 to 1199 us |
+| NOR cross-coupling taken before the delay chains | clock_gap | caught: -43 to -6 ns |
 
 ## Commands
 
@@ -96,7 +106,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 |---|---|
 | design/ | one SPICE subcircuit a block: ota, tgate, clockgen, bias, trim, caparray (written by tools/caparray.py), lowpass |
 | benches/ | ngspice testbenches; include/filter_bench.inc holds the supply, agnd, clock and ADC load of the whole-filter benches |
-| haiku_ladder/ | Python: capacitor counts from the netlist, the ideal z-domain response, the waveform reader, the DFT figures, the production trim search and the trim benches |
+| haiku_ladder/ | Python: capacitor counts from the netlist, the ideal z-domain response, the waveform reader, the DFT figures, the stability log check, the production trim search and the trim benches |
 | signoff/ | filter.toml, the locked filter.limits.toml and the pending list |
 | tests/ | pytest cases, cases/ with the project's own inputs, faults/ with the planted faults |
 | doc/ | design_review.rst and notes/ on each design failure met |
