@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test response caparray
+.PHONY: test response caparray crossings layout
 
-test:
+test: layout
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@echo "Pending items (signoff/pending):"
@@ -11,6 +11,17 @@ test:
 
 response:
 	signoff sim signoff/filter.toml response --corner tt
+
+crossings:
+	signoff run crossings/crossings.toml -j 2
+
+layout: build/caparray.gds
+
+build/caparray.gds: tools/caparray_layout.py design/caparray.spice haiku_ladder/netlist.py
+	$(PYTHON) tools/caparray_layout.py $@
+
+doc/caparray.png: build/caparray.gds tools/caparray_plot.py
+	$(PYTHON) tools/caparray_plot.py $< --output $@
 
 caparray: design/caparray.spice
 

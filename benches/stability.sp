@@ -1,8 +1,10 @@
 loop gain of each OTA in its integrator, both phases
 .include design/trim.spice
+.include design/ladder.spice
 
-* Each fixture holds one integrator as the lowpass wires it, with the switches
-* held in one phase and the neighbouring OTAs' outputs and summing nodes at agnd.
+* Each fixture holds one OTA with the whole ladder cell, the same cell that the
+* lowpass instantiates, with the switches held in one phase and the other OTAs'
+* outputs and summing nodes at agnd. Fixture 3 adds the trim and the ADC load.
 * Both phases print under one name, so the row holds the worse of the two.
 * The loop is broken at the OTA's inverting input: 1e9 H carries the DC path,
 * 1 F brings the test signal. The OTA's own input capacitance leaves the
@@ -19,21 +21,7 @@ xota vdd 0 agnd inn v1 ib ota
 lbreak sum1 inn 1e9
 cbreak test inn 1
 ldc sum1 v1 1e9
-xcaps sum1 v1 t1 bin t1 b12 t1 bd1 sum1 agnd
-+ agnd agnd t2 b21 t2 agnd
-+ agnd agnd agnd agnd agnd agnd agnd v1 0 caparray
-xsin agnd bin ph1 ph1b vdd 0 tgate
-xsin0 bin agnd ph2 ph2b vdd 0 tgate
-xs12 agnd b12 ph1 ph1b vdd 0 tgate
-xs120 b12 agnd ph2 ph2b vdd 0 tgate
-xsd1 v1 bd1 ph1 ph1b vdd 0 tgate
-xsd10 bd1 agnd ph2 ph2b vdd 0 tgate
-xst1 t1 sum1 ph1e ph1eb vdd 0 tgate
-xst10 t1 agnd ph2e ph2eb vdd 0 tgate
-xs21 v1 b21 ph1 ph1b vdd 0 tgate
-xs210 b21 agnd ph2 ph2b vdd 0 tgate
-xst20 t2 agnd ph1e ph1eb vdd 0 tgate
-xst2 t2 agnd ph2e ph2eb vdd 0 tgate
+xladder vdd 0 agnd agnd v1 agnd agnd sum1 agnd agnd ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ladder
 .ends fixture1
 
 * INTEGRATOR 2
@@ -42,23 +30,7 @@ xota vdd 0 agnd inn v2 ib ota
 lbreak sum2 inn 1e9
 cbreak test inn 1
 ldc sum2 v2 1e9
-xcaps agnd agnd t1 agnd t1 b12 t1 agnd agnd agnd
-+ sum2 v2 t2 b21 t2 b23
-+ agnd agnd t3 b32 t3 agnd agnd agnd 0 caparray
-xs21 agnd b21 ph1 ph1b vdd 0 tgate
-xs210 b21 agnd ph2 ph2b vdd 0 tgate
-xs23 agnd b23 ph1 ph1b vdd 0 tgate
-xs230 b23 agnd ph2 ph2b vdd 0 tgate
-xst20 t2 agnd ph1e ph1eb vdd 0 tgate
-xst2 t2 sum2 ph2e ph2eb vdd 0 tgate
-xs12 v2 b12 ph1 ph1b vdd 0 tgate
-xs120 b12 agnd ph2 ph2b vdd 0 tgate
-xst1 t1 agnd ph1e ph1eb vdd 0 tgate
-xst10 t1 agnd ph2e ph2eb vdd 0 tgate
-xs32 v2 b32 ph1 ph1b vdd 0 tgate
-xs320 b32 agnd ph2 ph2b vdd 0 tgate
-xst3 t3 agnd ph1e ph1eb vdd 0 tgate
-xst30 t3 agnd ph2e ph2eb vdd 0 tgate
+xladder vdd 0 agnd agnd agnd v2 agnd agnd sum2 agnd ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ladder
 .ends fixture2
 
 * INTEGRATOR 3, WITH THE TRIM AND THE ADC LOAD
@@ -67,19 +39,7 @@ xota vdd 0 agnd inn out ib ota
 lbreak sum3 inn 1e9
 cbreak test inn 1
 ldc sum3 out 1e9
-xcaps agnd agnd agnd agnd agnd agnd agnd agnd agnd out
-+ agnd agnd t2 agnd t2 b23
-+ sum3 out t3 b32 t3 bd3 sum3 agnd 0 caparray
-xs32 agnd b32 ph1 ph1b vdd 0 tgate
-xs320 b32 agnd ph2 ph2b vdd 0 tgate
-xsd3 out bd3 ph1 ph1b vdd 0 tgate
-xsd30 bd3 agnd ph2 ph2b vdd 0 tgate
-xst3 t3 sum3 ph1e ph1eb vdd 0 tgate
-xst30 t3 agnd ph2e ph2eb vdd 0 tgate
-xs23 out b23 ph1 ph1b vdd 0 tgate
-xs230 b23 agnd ph2 ph2b vdd 0 tgate
-xst20 t2 agnd ph1e ph1eb vdd 0 tgate
-xst2 t2 agnd ph2e ph2eb vdd 0 tgate
+xladder vdd 0 agnd agnd agnd agnd out agnd agnd sum3 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ladder
 xtrim vdd 0 agnd sum3 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb 0 0 0 0 0 trim
 xadc out 0 cap_cmim w=57.7u l=57.7u
 .ends fixture3

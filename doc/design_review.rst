@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work, and a second reading of the plan
-added one case (R7). Each row gives the failing case, its severity, the fix and
+added one case (R7). A later review of the array floorplan and the simulation
+cost added R8 to R11. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. Parts that are not built yet are named as such
 and stand in ``signoff/pending``.
 
@@ -91,14 +92,37 @@ and stand in ``signoff/pending``.
        and of codes +15 and -15 on transistors.
      - The trim_steps bench at tt (row trim_steps, each shift within 2 mV of
        its nominal value).
+   * - R8
+     - serious
+     - The array cell had two ports a capacitor (24) and ideal wire-load
+       capacitors, while the drawn layout joins every plate that shares a net.
+       LVS would compare 24 ports against 17 nets and fail on the ideal
+       capacitors.
+     - The cell's ports are the filter's nets (sum1, t1, v1, out and so on),
+       each unit keeps its capacitor in its instance name (xck1_01), and the
+       cell holds cap_cmim units only.
+     - The array's LVS in ``signoff/caparray.toml`` (230 devices and 17 ports
+       match), the planted fault ``unit_on_wrong_net``, which must fail that
+       LVS, and ``tests/test_netlist.py``, which reads the counts and checks
+       every unit's nets.
+   * - R9
+     - serious
+     - Each Metal5 bottom plate is 10.53 um wide, so the wide-line space of
+       0.6 um applies, and the 1.47 um gap between plates at a 12 um pitch
+       holds no bottom-plate track.
+     - Metal5 carries the plates alone. Each plate drops through one Via4 to a
+       Metal4 track under its column, and the Metal4 tracks meet on Metal3
+       collectors under the bottom ring row.
+     - The array's DRC with the kit's deck in ``signoff/caparray.toml`` (no
+       violation).
    * - R10
      - serious
      - The cost table left out the array's DRC, LVS and extraction, and it ran
        the trim codes and the power average on less than 4 ms of settling.
      - Every whole-filter run settles 4 ms from power-up, or continues from a
        settled state in its own transient (the trim codes after the first).
-     - The README's per-bench core-minutes from ``.ci/run`` on a clean clone.
-       The array's checks are not built yet.
+     - The README's per-bench core-minutes from ``.ci/run`` on a clean clone,
+       which include the array's DRC, LVS, extraction and layout fault.
    * - R11
      - serious
      - 160 core-minutes cannot be met at the first cut's 64 to 116
@@ -136,10 +160,20 @@ Repairs after the first cut
        given to other runs.
      - One transient a mismatch sample, with the trim bits as PWL sources.
      - The trim and trim_steps benches in ``signoff run``.
-   * - The stability fixtures repeat each integrator's switches by hand.
-     - Not mended yet (open item integrator_cells).
-     - Not covered.
-   * - LU.b and the wide-line spacing rules.
+   * - The stability fixtures repeated each integrator's switches by hand, so
+       a change of the filter need not reach the stability rows.
+     - The capacitor array and the switches of the three integrators form one
+       cell, design/ladder.spice, which the lowpass and every stability
+       fixture instantiate. The fixtures tie the other OTAs' outputs and
+       summing nodes to agnd.
+     - The stability bench at all three corners (pm_ota1 to pm_ota3 and
+       ota_operating_point), which simulates the same ladder cell as the
+       whole-filter benches.
+   * - LU.b and the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f,
+       TM2.bR).
      - Checked by the kit's DRC deck in the sign-off of every drawn block, so
-       the project writes no script of its own for them.
-     - No block is drawn yet (open item own_rule_checks).
+       the project writes no script of its own for them (open item
+       own_rule_checks). The array's layout script places every plate and
+       track on a fixed pitch that keeps the wide-line spaces, and draws a
+       substrate tie under the vss collector.
+     - The array's DRC in ``signoff/caparray.toml`` (no violation).

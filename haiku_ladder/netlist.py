@@ -6,7 +6,26 @@ from pathlib import Path
 CAP_AREA_F_PER_UM2 = 1.5e-15  # cap_cmim, typical
 CAP_PERIMETER_F_PER_UM = 40e-18
 
-CAPACITORS = ("ck1", "cin", "c12", "cd1", "cx13", "ck2", "c21", "c23", "ck3", "c32", "cd3", "cx31")
+# Each capacitor of the array and its nets, top plate (PLUS) first
+NETS = {
+    "ck1": ("sum1", "v1"),
+    "cin": ("t1", "bin"),
+    "c12": ("t1", "b12"),
+    "cd1": ("t1", "bd1"),
+    "cx13": ("sum1", "out"),
+    "ck2": ("sum2", "v2"),
+    "c21": ("t2", "b21"),
+    "c23": ("t2", "b23"),
+    "ck3": ("sum3", "out"),
+    "c32": ("t3", "b32"),
+    "cd3": ("t3", "bd3"),
+    "cx31": ("sum3", "v1"),
+}
+CAPACITORS = tuple(NETS)
+
+# The array's ports, the filter's nets
+PORTS = ("sum1", "t1", "v1", "out", "bin", "b12", "bd1", "sum2", "t2", "v2", "b21", "b23",
+         "sum3", "t3", "b32", "bd3", "vss")
 
 _SIZE = re.compile(r"^(w|l)=([0-9.]+)u$")
 
@@ -72,9 +91,10 @@ def read_counts(path):
             continue  # plate and wire estimates
         if kind != "x" or len(words) != 6 or words[3].lower() != "cap_cmim":
             raise NetlistError(f"unexpected line in caparray: {line}")
-        top, bottom = words[1].lower(), words[2].lower()
-        name = top[:-1]
-        if name not in counts or top != name + "t" or bottom != name + "b":
+        name = words[0].lower()[1:].rpartition("_")[0]
+        if name not in counts:
+            raise NetlistError(f"unit of no known capacitor: {line}")
+        if (words[1].lower(), words[2].lower()) != NETS[name]:
             raise NetlistError(f"unit on unknown nets: {line}")
         size = _sizes(words[4:], words[0])
         if unit is None:

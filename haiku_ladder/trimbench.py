@@ -49,13 +49,16 @@ def window_start(index):
     return FIRST_SETTLE + WINDOW + (index - 1) * (NEXT_SETTLE + WINDOW)
 
 
+def settling(index):
+    return FIRST_SETTLE if index == 0 else NEXT_SETTLE
+
+
 def window_end(index):
-    return window_start(index) + (FIRST_SETTLE if index == 0 else NEXT_SETTLE) + WINDOW
+    return window_start(index) + settling(index) + WINDOW
 
 
 def window_instants(index):
-    settle = FIRST_SETTLE if index == 0 else NEXT_SETTLE
-    return waveform.phase2_instants(window_start(index) + settle, SAMPLES)
+    return waveform.phase2_instants(window_start(index) + settling(index), SAMPLES)
 
 
 def bit_waves(codes, vdd):

@@ -23,19 +23,25 @@ def test_counts_and_unit_of_a_small_array():
 
 
 def test_unit_of_another_size_fails(tmp_path):
-    path = write(tmp_path, SMALL.replace("xck3_1 ck3t ck3b cap_cmim w=5u", "xck3_1 ck3t ck3b cap_cmim w=6u"))
+    path = write(tmp_path, SMALL.replace("xck3_1 sum3 out cap_cmim w=5u", "xck3_1 sum3 out cap_cmim w=6u"))
     with pytest.raises(netlist.NetlistError, match="unit size"):
         netlist.read_counts(path)
 
 
 def test_unit_on_a_foreign_net_fails(tmp_path):
-    path = write(tmp_path, SMALL.replace("xc32_1 c32t c32b", "xc32_1 c32t c23b"))
+    path = write(tmp_path, SMALL.replace("xc32_1 t3 b32", "xc32_1 t2 b23"))
     with pytest.raises(netlist.NetlistError, match="unknown nets"):
         netlist.read_counts(path)
 
 
+def test_unit_of_no_known_capacitor_fails(tmp_path):
+    path = write(tmp_path, SMALL.replace("xcd3_1 t3 bd3", "xcd4_1 t3 bd3"))
+    with pytest.raises(netlist.NetlistError, match="no known capacitor"):
+        netlist.read_counts(path)
+
+
 def test_garbled_line_fails(tmp_path):
-    path = write(tmp_path, SMALL.replace("xcd3_1 cd3t cd3b cap_cmim w=5u l=5u", "xcd3_1 cd3t cd3b w=5u l=5u"))
+    path = write(tmp_path, SMALL.replace("xcd3_1 t3 bd3 cap_cmim w=5u l=5u", "xcd3_1 t3 bd3 w=5u l=5u"))
     with pytest.raises(netlist.NetlistError):
         netlist.read_counts(path)
 

@@ -1,5 +1,6 @@
 * Bench surroundings of the lowpass: supply, agnd, clock and the ADC's sampling capacitor
 .include design/trim.spice
+.include design/ladder.spice
 .include design/lowpass.spice
 
 * The summing nodes have no DC path, so the run starts from a powered-down

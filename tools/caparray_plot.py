@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Render build/caparray.gds to doc/caparray.png with KLayout's own layout view."""
+
+import argparse
+import os
+import struct
+import zlib
+from pathlib import Path
+
+import klayout.lay as lay
+
+LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+SHOWN = {"MIM.drawing", "Metal3.drawing", "Metal4.drawing", "Metal5.drawing", "TopMetal1.drawing",
+         "Metal3.text", "TopMetal1.text"}
+
+
+def text_chunk(key, value):
+    data = key.encode("latin-1") + b"\0" + value.encode("latin-1")
+    return struct.pack(">I", len(data)) + b"tEXt" + data + struct.pack(">I", zlib.crc32(b"tEXt" + data))
+
+
+def stamp(path, source):
+    # KLayout writes no text chunks, so the generator is named after the header here.
+    image = Path(path).read_bytes()
+    header_end = 8 + 8 + struct.unpack(">I", image[8:12])[0] + 4
+    chunks = text_chunk("Software", "tools/caparray_plot.py with KLayout")
+    chunks += text_chunk("Description", f"Generated from {source}; do not edit.")
+    Path(path).write_bytes(image[:header_end] + chunks + image[header_end:])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("layout", nargs="?", default="build/caparray.gds")
+    parser.add_argument("--output", default="doc/caparray.png")
+    parser.add_argument("--width", type=int, default=1200)
+    args = parser.parse_args()
+
+    view = lay.LayoutView()
+    view.load_layout(args.layout, True)
+    view.load_layer_props(str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LAYER_PROPERTIES))
+    for layer in view.each_layer():
+        layer.visible = layer.name in SHOWN
+    view.max_hier()
+    view.zoom_fit()
+
+    box = view.active_cellview().cell.dbbox()
+    height = int(args.width * box.height() / box.width()) + 1
+    options = {"width": args.width, "height": height, "linewidth": 0, "oversampling": 1, "resolution": 0,
+               "target": box, "monochrome": False}
+    view.save_image_with_options(args.output, **options)
+    stamp(args.output, args.layout)
+
+
+if __name__ == "__main__":
+    main()

@@ -96,17 +96,24 @@ The tests, as CI runs them (pytest, then `signoff run` on every configuration in
 
 `.ci/run` installs what the tests need and runs `make test`.
 
+The shortest testbench of each block at the crossings of the supply and temperature ranges (ss and ff MOS at 3.0 V, and each with the opposite resistor and capacitor corner), outside CI, with the results in doc/crossings.md:
+
+    make crossings
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/filter.toml` runs every bench at the corners and mismatch samples that the locked rows name and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
+
+The kit's DRC deck, which the sign-off runs on every drawn block, checks LU.b (a substrate tie within 20 um of N+ active) and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. The project writes no script of its own for these rules, because it writes no check that the sign-off makes, and the item stands in the pending list (own_rule_checks) with that reason. The layout script draws wide-line spacing and any substrate ties correctly by construction.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| design/ | one SPICE subcircuit a block: ota, tgate, clockgen, bias, trim, caparray (written by tools/caparray.py), lowpass |
+| design/ | one SPICE subcircuit a block: ota, tgate, clockgen, bias, trim, caparray (written by tools/caparray.py), ladder (the array and the integrators' switches), lowpass |
 | benches/ | ngspice testbenches; include/filter_bench.inc holds the supply, agnd, clock and ADC load of the whole-filter benches |
 | haiku_ladder/ | Python: capacitor counts from the netlist, the ideal z-domain response, the waveform reader, the DFT figures, the stability log check, the production trim search and the trim benches |
 | signoff/ | filter.toml, the locked filter.limits.toml and the pending list |
+| crossings/ | crossings.toml, the block testbenches at the crossings of the ranges (not run by CI) |
 | tests/ | pytest cases, cases/ with the project's own inputs, faults/ with the planted faults |
-| doc/ | design_review.rst and notes/ on each design failure met |
+| doc/ | design_review.rst, crossings.md and notes/ on each design failure met |
