@@ -23,109 +23,72 @@ vvss vss 0 0 ac 0
 xdut sum1 t1 v1 out bin b12 bd1 sum2 t2 v2 b21 b23 sum3 t3 b32 bd3 vss caparray
 
 .control
-* UNITS OF EACH CAPACITOR, as in the array's netlist
-let n_ck1 = 24
-let n_cin = 20
-let n_c12 = 17
-let n_cd1 = 15
-let n_cx13 = 2
-let n_ck2 = 45
-let n_c21 = 23
-let n_c23 = 15
-let n_ck3 = 24
-let n_c32 = 25
-let n_cd3 = 15
-let n_cx31 = 5
-
 * INTEGRATOR 1
 alter vv1 acmag = 1
 ac lin 1 1k 1k
 let c = abs(imag(i(vsum1)))/(2*pi*1k)
-set c_ck1 = "$&c"
+echo "capacitance ck1 $&c"
 let c = abs(imag(i(vsum3)))/(2*pi*1k)
-set c_cx31 = "$&c"
+echo "capacitance cx31 $&c"
 alter vv1 acmag = 0
 
 alter vout acmag = 1
 ac lin 1 1k 1k
 let c = abs(imag(i(vsum1)))/(2*pi*1k)
-set c_cx13 = "$&c"
+echo "capacitance cx13 $&c"
 let c = abs(imag(i(vsum3)))/(2*pi*1k)
-set c_ck3 = "$&c"
+echo "capacitance ck3 $&c"
 alter vout acmag = 0
 
 alter vbin acmag = 1
 ac lin 1 1k 1k
 let c = abs(imag(i(vt1)))/(2*pi*1k)
-set c_cin = "$&c"
+echo "capacitance cin $&c"
 alter vbin acmag = 0
 
 alter vb12 acmag = 1
 ac lin 1 1k 1k
 let c = abs(imag(i(vt1)))/(2*pi*1k)
-set c_c12 = "$&c"
+echo "capacitance c12 $&c"
 alter vb12 acmag = 0
 
 alter vbd1 acmag = 1
 ac lin 1 1k 1k
 let c = abs(imag(i(vt1)))/(2*pi*1k)
-set c_cd1 = "$&c"
+echo "capacitance cd1 $&c"
 alter vbd1 acmag = 0
 
 * INTEGRATOR 2
 alter vv2 acmag = 1
 ac lin 1 1k 1k
 let c = abs(imag(i(vsum2)))/(2*pi*1k)
-set c_ck2 = "$&c"
+echo "capacitance ck2 $&c"
 alter vv2 acmag = 0
 
 alter vb21 acmag = 1
 ac lin 1 1k 1k
 let c = abs(imag(i(vt2)))/(2*pi*1k)
-set c_c21 = "$&c"
+echo "capacitance c21 $&c"
 alter vb21 acmag = 0
 
 alter vb23 acmag = 1
 ac lin 1 1k 1k
 let c = abs(imag(i(vt2)))/(2*pi*1k)
-set c_c23 = "$&c"
+echo "capacitance c23 $&c"
 alter vb23 acmag = 0
 
 * INTEGRATOR 3
 alter vb32 acmag = 1
 ac lin 1 1k 1k
 let c = abs(imag(i(vt3)))/(2*pi*1k)
-set c_c32 = "$&c"
+echo "capacitance c32 $&c"
 alter vb32 acmag = 0
 
 alter vbd3 acmag = 1
 ac lin 1 1k 1k
 let c = abs(imag(i(vt3)))/(2*pi*1k)
-set c_cd3 = "$&c"
+echo "capacitance cd3 $&c"
 alter vbd3 acmag = 0
 
-* RATIOS AGAINST THE COUNTS
-let ck1_ff = $c_ck1*1e15
-let ck2_ff = $c_ck2*1e15
-let ck3_ff = $c_ck3*1e15
-print ck1_ff ck2_ff ck3_ff
-let error = 100*(($c_cin/$c_ck1)/(n_cin/n_ck1) - 1)
-echo "ratio_error_pct = $&error"
-let error = 100*(($c_c12/$c_ck1)/(n_c12/n_ck1) - 1)
-echo "ratio_error_pct = $&error"
-let error = 100*(($c_cd1/$c_ck1)/(n_cd1/n_ck1) - 1)
-echo "ratio_error_pct = $&error"
-let error = 100*(($c_cx13/$c_ck1)/(n_cx13/n_ck1) - 1)
-echo "ratio_error_pct = $&error"
-let error = 100*(($c_c21/$c_ck2)/(n_c21/n_ck2) - 1)
-echo "ratio_error_pct = $&error"
-let error = 100*(($c_c23/$c_ck2)/(n_c23/n_ck2) - 1)
-echo "ratio_error_pct = $&error"
-let error = 100*(($c_c32/$c_ck3)/(n_c32/n_ck3) - 1)
-echo "ratio_error_pct = $&error"
-let error = 100*(($c_cd3/$c_ck3)/(n_cd3/n_ck3) - 1)
-echo "ratio_error_pct = $&error"
-let error = 100*(($c_cx31/$c_ck3)/(n_cx31/n_ck3) - 1)
-echo "ratio_error_pct = $&error"
 .endc
 .end

@@ -128,8 +128,9 @@ and stand in ``signoff/pending``.
      - 160 core-minutes cannot be met at the first cut's 64 to 116
        core-seconds per simulated ms.
      - Slow logic edges, which let the whole-filter benches run at reltol 1e-3,
-       and merged OTA devices: 20 to 30 core-seconds per simulated ms (21 at
-       tt) in the clean-clone run, 74 core-minutes for the whole CI.
+       and merged OTA devices: 24 to 32 core-seconds per simulated ms with
+       the extracted array, and 81 core-minutes for the whole CI, in the
+       clean-clone run of c3efb6b.
      - The per-ms cost in the README and the note on the whole-filter
        transient, and the total CPU time of ``.ci/run``.
 

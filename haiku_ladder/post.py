@@ -1,4 +1,4 @@
-"""Figures of the response, distortion and stability benches, from what ngspice wrote."""
+"""Figures of the response, distortion, stability and array benches, from what ngspice wrote."""
 
 import argparse
 import math
@@ -14,6 +14,13 @@ TONE_BINS = {"100": 1, "1k": 10, "2k5": 25, "3k5": 35, "4k5": 45}
 THD_BIN = 2  # 200 Hz
 PHASES = (1, 2)
 FALLBACK_TEXT = ("transient op", "operating point could not", "operating point failed", "dc solution failed")
+
+# Each branch capacitor against the integrating capacitor of its integrator
+INTEGRATING = {
+    "cin": "ck1", "c12": "ck1", "cd1": "ck1", "cx13": "ck1",
+    "c21": "ck2", "c23": "ck2",
+    "c32": "ck3", "cd3": "ck3", "cx31": "ck3",
+}
 
 
 class LogError(Exception):
@@ -60,9 +67,34 @@ def operating_point_flags(log_text, phases=PHASES):
     return flags
 
 
+def measured_capacitances(log_text):
+    """{capacitor: farads} from the array bench's 'capacitance NAME VALUE' lines, each exactly once."""
+    values = {}
+    for line in log_text.splitlines():
+        words = line.split()
+        if not words or words[0] != "capacitance":
+            continue
+        if len(words) != 3 or words[1] not in netlist.CAPACITORS or words[1] in values:
+            raise LogError(f"cannot read '{line.strip()}'")
+        try:
+            values[words[1]] = float(words[2])
+        except ValueError:
+            raise LogError(f"cannot read '{line.strip()}'") from None
+    missing = [name for name in netlist.CAPACITORS if name not in values]
+    if missing:
+        raise LogError(f"the log holds no capacitance of {', '.join(missing)}")
+    return values
+
+
+def ratio_errors(capacitances, counts):
+    """Percent error of each branch capacitor's ratio to its integrating capacitor against the counts."""
+    return {name: 100 * ((capacitances[name] / capacitances[integrating]) / (counts[name] / counts[integrating]) - 1)
+            for name, integrating in INTEGRATING.items()}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["response", "thd", "stability"])
+    parser.add_argument("bench", choices=["response", "thd", "stability", "caparray"])
     parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--caparray", default="design/caparray.spice")
     args = parser.parse_args(argv)
@@ -72,6 +104,12 @@ def main(argv=None):
         log_text = (Path(args.run_dir) / "run.log").read_text()
         for flag in operating_point_flags(log_text).values():
             print(f"op_true = {flag}")
+        return
+    if args.bench == "caparray":
+        log_text = (Path(args.run_dir) / "run.log").read_text()
+        counts, _ = netlist.read_counts(args.caparray)
+        for error in ratio_errors(measured_capacitances(log_text), counts).values():
+            print(f"ratio_error_pct = {error:.4f}")
         return
     samples = output_samples(args.run_dir)
     if args.bench == "response":

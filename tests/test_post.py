@@ -34,3 +34,40 @@ def test_thd_figure_in_db():
 def test_run_without_a_waveform_fails(tmp_path):
     with pytest.raises(Exception, match="no such"):
         post.main(["response", "--run-dir", str(tmp_path)])
+
+
+def array_log(counts, skew=None):
+    lines = ["Circuit: capacitor array ratios, wiring included"]
+    for name, count in counts.items():
+        farads = count * 132e-15 * (1.01 if name == skew else 1.0)
+        lines.append(f"capacitance {name} {farads:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_ratio_errors_of_an_exact_array_are_zero():
+    counts = netlist.read_counts(ROOT / "design/caparray.spice")[0]
+    errors = post.ratio_errors(post.measured_capacitances(array_log(counts)), counts)
+    assert set(errors) == set(post.INTEGRATING)
+    assert max(abs(error) for error in errors.values()) < 1e-4
+
+
+def test_ratio_errors_follow_a_branch_and_an_integrating_capacitor():
+    counts = netlist.read_counts(ROOT / "design/caparray.spice")[0]
+    errors = post.ratio_errors(post.measured_capacitances(array_log(counts, skew="c32")), counts)
+    assert errors["c32"] == pytest.approx(1.0, abs=1e-3)
+    assert errors["cd3"] == pytest.approx(0.0, abs=1e-3)
+    errors = post.ratio_errors(post.measured_capacitances(array_log(counts, skew="ck2")), counts)
+    assert errors["c21"] == pytest.approx(100 / 1.01 - 100, abs=1e-3)
+
+
+def test_array_log_with_a_capacitor_missing_fails():
+    counts = netlist.read_counts(ROOT / "design/caparray.spice")[0]
+    text = "\n".join(line for line in array_log(counts).splitlines() if "cx31" not in line)
+    with pytest.raises(post.LogError, match="cx31"):
+        post.measured_capacitances(text)
+
+
+def test_array_log_with_a_garbled_value_fails():
+    counts = netlist.read_counts(ROOT / "design/caparray.spice")[0]
+    with pytest.raises(post.LogError, match="cannot read"):
+        post.measured_capacitances(array_log(counts).replace("capacitance cd1 ", "capacitance cd1 x"))
