@@ -3,7 +3,7 @@
 
 The cell's ports are the filter's nets, because the drawn array joins the
 plates that share a net. Every unit keeps its capacitor in its instance name
-(xck1_01), which is how the trim search and the model count them.
+(xck1_01), which is how the trim search and the response bench count them.
 """
 
 import argparse
