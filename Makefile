@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test response caparray crossings layout
+.PHONY: test response model caparray crossings layout plots
 
 test: layout
 	$(PYTHON) -m pytest -q tests
@@ -11,6 +11,14 @@ test: layout
 
 response:
 	signoff sim signoff/filter.toml response --corner tt
+
+model:
+	signoff sim signoff/filter.toml model --corner tt
+
+# Datasheet figures from a finished sign-off run, named by RUN
+plots:
+	test -n "$(RUN)"
+	$(PYTHON) tools/datasheet_plots.py build/signoff/filter/spec --run "$(RUN)"
 
 crossings:
 	signoff run crossings/crossings.toml -j 2

@@ -10,6 +10,15 @@ rclk clksrc clk 1k
 * GENERATOR
 xdut vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
 
+* START LEVELS
+* The clock is low at the operating point, so the generator has one DC state:
+* phase 1 low, phase 2 high. Newton starts from it; from zero it needed gmin
+* stepping at ss_cold and the transient fallback at ff_hot.
+.nodeset v(xdut.clkb)={vdd} v(xdut.n1)=0 v(xdut.s1)={vdd} v(xdut.a1)=0 v(xdut.m1)={vdd} v(xdut.c1)=0
+.nodeset v(p1eb)={vdd} v(p1e)=0 v(p1b)={vdd} v(p1)=0
+.nodeset v(xdut.n2)={vdd} v(xdut.n2x)={vdd} v(xdut.s2)=0 v(xdut.a2)={vdd} v(xdut.m2)=0 v(xdut.c2)={vdd}
+.nodeset v(p2eb)=0 v(p2e)={vdd} v(p2b)=0 v(p2)={vdd}
+
 * SWITCH LOAD
 * Every output pair drives the gates of 20 transmission gates, as in the filter.
 .subckt gateload on onb vdd vss agnd

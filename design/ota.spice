@@ -2,8 +2,14 @@
 .subckt ota vdd vss inp inn out ib
 
 * BIAS MIRROR
+* The mirror's gates sit behind a 1 Mohm, 4 pF lowpass (40 kHz). Without it the
+* reference's noise, mirrored six times into xm7, reaches the output above the
+* unity-gain frequency, where the loop no longer suppresses it, and the switched
+* capacitors sample it at the end of every phase.
 xm0 ib ib vss vss sg13_hv_nmos w=4u l=4u ng=1            ; long L for mirror accuracy
-xm5 tail ib vss vss sg13_hv_nmos w=8u l=4u ng=2          ; tail 2 x ib
+xrf ib gate vss rppd w=0.5u l=1950u                      ; 1 Mohm
+xcf gate vss cap_cmim w=51.6u l=51.6u                    ; 4 pF
+xm5 tail gate vss vss sg13_hv_nmos w=8u l=4u ng=2        ; tail 2 x ib
 
 * INPUT PAIR
 * NMOS leaves the tail 0.56 V at ss_cold with the inputs at 1.5 V, where a PMOS
@@ -19,16 +25,21 @@ xm4 first mirror vdd vdd sg13_hv_pmos w=8u l=7u ng=1
 * Six fingers of the load device carry six times its current, so the first stage
 * rests at the mirror's gate voltage and the systematic offset stays near zero.
 xm6 out first vdd vdd sg13_hv_pmos w=48u l=7u ng=6
-xm7 out ib vss vss sg13_hv_nmos w=24u l=4u ng=6         ; sink 6 x ib
+xm7 out gate vss vss sg13_hv_nmos w=24u l=4u ng=6       ; sink 6 x ib
 
 * COMPENSATION
-* The nulling resistor is rppd because it moves only 2% from -40 to 85 C, while
-* rhigh falls by a quarter. About 39 kohm against 1/gm of 23 kohm puts the zero
-* in the left half-plane near 1.2 MHz, which keeps 70 deg at 0.6 uA and ff_hot.
+* 16 pF lowers the OTA's own sampled thermal noise, which goes as kT over the
+* feedback factor times the Miller capacitance, not as gm. The nulling resistor is rppd because it
+* moves only 2% from -40 to 85 C, while rhigh falls by a quarter. About 39 kohm
+* against 1/gm of 23 kohm puts the zero in the left half-plane.
 xrz first zero vss rppd w=1u l=150u
-xcc1 zero out cap_cmim w=36.6u l=36.6u                    ; 4 x 2.0 pF
+xcc1 zero out cap_cmim w=36.6u l=36.6u                    ; 8 x 2.0 pF
 xcc2 zero out cap_cmim w=36.6u l=36.6u
 xcc3 zero out cap_cmim w=36.6u l=36.6u
 xcc4 zero out cap_cmim w=36.6u l=36.6u
+xcc5 zero out cap_cmim w=36.6u l=36.6u
+xcc6 zero out cap_cmim w=36.6u l=36.6u
+xcc7 zero out cap_cmim w=36.6u l=36.6u
+xcc8 zero out cap_cmim w=36.6u l=36.6u
 
 .ends ota

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any design work, and a second reading of the plan
 added one case (R7). A later review of the array floorplan and the simulation
-cost added R8 to R11. Each row gives the failing case, its severity, the fix and
-the test or run that covers it. Parts that are not built yet are named as such
-and stand in ``signoff/pending``.
+cost added R8 to R11, and a review of the model, its bench and the OTA's noise
+repair added R12 to R17. Each row gives the failing case, its severity, the fix
+and the test or run that covers it. Parts that are not built yet are named as
+such and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -22,12 +23,13 @@ and stand in ``signoff/pending``.
        F kT/(beta Cc). With Cc = 1 pF the three OTAs alone give about 235 uVrms
        at the output, against 150 uVrms. A model that integrates .noise only to
        5 kHz shows about 20 uV and passes such a circuit.
-     - Cc of 8.06 pF (four cap_cmim plates) with a 39 kohm rppd nulling resistor
-       in every OTA. The model must fold each OTA's noise over its closed-loop
-       bandwidth in both phases.
-     - The OTA netlist (Cc) and the stability bench (unity-gain frequency). The
-       model bench's noise_uvrms and the pytest case of a single-pole OTA are not
-       built yet (pending).
+     - Cc of 16 pF (eight cap_cmim plates) with a 39 kohm rppd nulling resistor,
+       the bias mirror's gates behind 1 Mohm and 4 pF, and 10, 10 and 5 pF on
+       the OTAs' outputs (doc/notes/ota-sampled-noise.md). The model folds each
+       OTA's noise over its closed-loop bandwidth in both phases.
+     - The model bench's noise_uvrms at all three corners, and
+       ``tests/test_model.py``, where a single-pole OTA of known beta, gm and Cc
+       gives F kT/(beta Cc) within 10%.
    * - R2
      - serious
      - Whole-unit rounding of every capacitor mixes ratios of different
@@ -133,6 +135,77 @@ and stand in ``signoff/pending``.
        clean-clone run of c3efb6b.
      - The per-ms cost in the README and the note on the whole-filter
        transient, and the total CPU time of ``.ci/run``.
+   * - R12
+     - serious
+     - The Welch estimate and the analytic total share the model's sources and
+       transfers, so their agreement checks the estimator alone. Halving every
+       kT/C term and dropping the phase-1 OTA errors still agreed within 0.2%.
+       Nothing compared the model's gain from an OTA's input to the output with
+       the transistors, and the noise row had 3% of margin at ff_hot.
+     - A 10 mV tone in series with each OTA's non-inverting input in the model
+       bench's whole-filter run (2, 3 and 4 kHz), compared with the model. The
+       first run showed the model 0.7 to 1.1 dB low, from the islands' strays
+       and from the whole-filter benches' cshunt on the inner node of every
+       cap_cmim. The model now carries each island's stray from its fixture
+       (doc/notes/model-summing-node-strays.md).
+     - Row error_gain_agreement (within 0.5 dB) at all three corners, and
+       ``tests/test_model.py`` (strays from known closed-loop gains, and strays
+       that raise the error's gain but leave the signal's).
+   * - R13
+     - serious
+     - The bench checked each fixture's DC feedback error in the hold phase
+       alone. An OTA at a rail in its transfer phase, or an operating point from
+       the transient fallback, collapses the closed loop and the folded
+       variance, so the noise row would pass.
+     - Both phases' feedback errors are held to the same window, every
+       fixture's output to 50 mV of agnd, and a log with the fallback's text
+       fails the bench.
+     - ``tests/test_modelbench.py`` (a transfer-phase error of 0.5, outputs
+       0.2 V and 60 mV from agnd, and the fallback's text must each fail).
+   * - R14
+     - minor
+     - The damping-phase fault does not just move the gain. Cd3 then returns the
+       output to the summing node with the wrong sign half a period late, so
+       integrator 3 is undamped and the lowpass's gain at 1 kHz rises far above
+       the model's.
+     - The patch's first lines say so. The fault stays, because the slip is one
+       a designer could make and the model's agreement must catch it.
+     - The planted fault ``damping_phase`` in ``signoff run`` at all three
+       corners, which must fail model_agreement. In the clean-clone run that the
+       README names it failed it by -13.27 to -11.46 dB.
+   * - R15
+     - minor
+     - The model and the transistors read the same counts, so a slip of one
+       array unit moves both alike and the model's agreement at 1 kHz cannot see
+       it. The measured OTA offsets were not put into the model.
+     - No change to the row, because the response bench judges the counts'
+       response on transistors (notch and attenuations). The model now takes
+       each OTA's offset in both phases and prints the output offset beside the
+       transistors' mean output.
+     - The response rows at every corner, and the model bench's model_offset_mv
+       and transistor_offset_mv (printed, not judged).
+   * - R16
+     - minor
+     - The notes and the pending list claimed the model's rows before the model
+       bench had run at every corner, and R1, the README and the crossings still
+       described the first OTA.
+     - The README, this table and the datasheet are written from the
+       clean-clone run that the README names. The crossings were not rerun with
+       the repaired OTA, and the README says so.
+     - The README and the datasheet.
+   * - R17
+     - minor
+     - Doubling Cc cut the OTAs' share by 15% in variance where kT/(beta Cc)
+       predicts 50%, so most of that share is mirror and output-stage noise
+       above the loop's crossover. The bias filter's 40 kHz corner is close to
+       the 55 to 161 kHz crossover. The MIM grew to about 115 pF (about
+       77,000 um2) against the plan's 55 pF.
+     - The OTA's comment no longer says that Cc sets the noise. The bias filter
+       and the loads were kept, because the noise row is met at every corner.
+       A lower corner (about 10 kHz with 4 Mohm) is the next step if the noise
+       margin is needed.
+     - The model bench's noise_ota_uvrms and each OTA's folded error in both
+       phases at all three corners.
 
 Repairs after the first cut
 ---------------------------

@@ -14,7 +14,7 @@ class WaveformError(ValueError):
     pass
 
 
-def read_table(path):
+def read_table(path, scale="time"):
     """Read a wrdata file written with wr_singlescale and wr_vecnames: {name: array}."""
     path = Path(path)
     if not path.is_file():
@@ -23,8 +23,8 @@ def read_table(path):
     if len(lines) < 3:
         raise WaveformError(f"{path}: too few lines")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise WaveformError(f"{path}: header does not start with time")
+    if not names or names[0] != scale:
+        raise WaveformError(f"{path}: header does not start with {scale}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -39,7 +39,7 @@ def read_table(path):
         rows.append(row)
     data = np.array(rows)
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise WaveformError(f"{path}: time is not increasing")
+        raise WaveformError(f"{path}: {scale} is not increasing")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 

@@ -6,7 +6,10 @@
 * The summing nodes have no DC path, so the run starts from a powered-down
 * operating point and ramps the supply in 10 us, as on the chip. The clock
 * stays low through the ramp, so the generator wakes up in phase 2.
-vdd vdd 0 pwl(0 0 10u {vdd})
+* The ramp has a breakpoint every 0.5 us to hold the time step there. A 1 us step
+* near 1.5 us, with every device in weak inversion, stopped runs with a time step
+* too small.
+vdd vdd 0 pwl(0 0 0.5u {vdd*0.05} 1u {vdd*0.1} 1.5u {vdd*0.15} 2u {vdd*0.2} 2.5u {vdd*0.25} 3u {vdd*0.3} 3.5u {vdd*0.35} 4u {vdd*0.4} 4.5u {vdd*0.45} 5u {vdd*0.5} 5.5u {vdd*0.55} 6u {vdd*0.6} 6.5u {vdd*0.65} 7u {vdd*0.7} 7.5u {vdd*0.75} 8u {vdd*0.8} 8.5u {vdd*0.85} 9u {vdd*0.9} 9.5u {vdd*0.95} 10u {vdd*1})
 vagnd agnd_source 0 pwl(0 0 10u {vdd/2})
 ragnd agnd_source agnd 100
 vbase base 0 pwl(0 0 10u {vdd/2})

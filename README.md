@@ -25,32 +25,38 @@ Each integrator is an OTA with its integrating capacitor and bottom-plate switch
 
 ## Results
 
-The figures come from `signoff run` inside `.ci/run` on a clean clone of commit c3efb6b (2026-12-24, 8 cores, empty HOME). The capacitor array is drawn and every whole-filter and stability figure simulates its extracted netlist (Magic, capacitance only). The transistor blocks (ota, tgate, clockgen, bias, trim) are not drawn, so they are simulated from their schematics with 10 fF of wiring on every node of the whole-filter benches, and signoff marks each row "met on the schematic". Each row gives the worst value at each corner that it names. Rows that are not met stand in `signoff/pending`.
+The figures come from `signoff run` inside `.ci/run` on a clean clone of commit 478493e (2026-12-25, 8 cores, empty HOME), where both configurations ended in SIGNOFF PASS. The capacitor array is drawn and every whole-filter and stability figure simulates its extracted netlist (Magic, capacitance only). The transistor blocks (ota, tgate, clockgen, bias, trim) are not drawn, so they are simulated from their schematics with 10 fF of wiring on every node of the whole-filter benches, and signoff marks each row "met on the schematic". The model's rows are computed by the z-domain model from block simulations of the same corner. Each row gives the worst value at each corner that it names; doc/datasheet.md gives every corner and sample of every row from the same run. Rows that are not met stand in `signoff/pending`; after this run none does. A second clean-clone run, of commit 65dd585 after two changes to the model's and the spectrum's code that leave their results alone, gave the same value for every row and caught every fault (SIGNOFF PASS for both configurations, 105 core-minutes, 28.4 min on 8 cores).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | passband_tt, gain at 100 Hz | within 0.5 dB | -0.008 dB | | | met |
-| gain_1k, against the ideal response of the counts | within 0.5 dB | 0.001 dB | 0.005 dB | -0.002 dB | met, extracted array |
-| atten_2k5 | at least 25 dB | 32.01 dB | 31.96 dB | 32.05 dB | met |
-| atten_3k5 | at least 25 dB | 37.98 dB | 38.00 dB | 37.97 dB | met |
-| atten_4k5 | at least 25 dB | 33.94 dB | 33.94 dB | 33.94 dB | met |
-| thd, 1 Vpp at 200 Hz | at most -60 dB | | -94.6 dB | -92.5 dB | met |
-| offset_trimmed, 10 samples | within 3 mV | -0.55 to 0.73 mV | | | met |
-| offset_untrimmed, 10 samples | reported | -9.65 to 8.07 mV | | | reported |
-| pm_ota1 | at least 55 deg | 85.5 deg | 87.0 deg | 84.1 deg | met |
-| pm_ota2 | at least 55 deg | 81.0 deg | 83.8 deg | 78.3 deg | met |
-| pm_ota3 | at least 55 deg | 80.6 deg | 82.5 deg | 78.8 deg | met |
+| gain_1k, against the ideal response of the counts | within 0.5 dB | 0.012 dB | 0.017 dB | 0.007 dB | met, extracted array |
+| atten_2k5 | at least 25 dB | 31.82 dB | 31.73 dB | 31.89 dB | met |
+| atten_3k5 | at least 25 dB | 38.10 dB | 38.13 dB | 38.07 dB | met |
+| atten_4k5 | at least 25 dB | 33.96 dB | 33.95 dB | 33.96 dB | met |
+| thd, 1 Vpp at 200 Hz | at most -60 dB | | -97.6 dB | -97.1 dB | met |
+| offset_trimmed, 10 samples | within 3 mV | -0.63 to 0.80 mV | | | met |
+| offset_untrimmed, 10 samples | reported | -10.06 to 7.98 mV | | | reported |
+| noise to 5 kHz, the model's estimate from .noise | at most 150 uV | 128.66 uV | 109.03 uV | 148.28 uV | met, 1% inside at ff_hot |
+| pm_ota1 | at least 55 deg | 85.3 deg | 86.6 deg | 84.2 deg | met |
+| pm_ota2 | at least 55 deg | 81.1 deg | 83.3 deg | 79.1 deg | met |
+| pm_ota3 | at least 55 deg | 85.8 deg | 87.1 deg | 84.7 deg | met |
 | startup_current | at least 0.5 uA | 1.00 uA | 0.75 uA | 1.33 uA | met |
-| startup_time | at most 100 us | 0.27 us | 0.33 us | 0.23 us | met |
+| startup_time | at most 100 us | 0.29 us | 0.32 us | 0.20 us | met |
 | power | at most 0.5 mW | 0.101 mW | | | met |
-| noise, model_agreement, ripple | | | | | the model is not built |
+| model_agreement, model minus transistors at 1 kHz | within 0.3 dB | -0.012 dB | -0.017 dB | -0.008 dB | met |
+| ripple (stretch), model, worst of 200 mismatch draws | at most 0.5 dB | 0.389 dB | 0.389 dB | 0.389 dB | met (draw 181) |
 | ota_operating_point (project) | within 50 mV of agnd | -0.005 mV | -0.006 mV | -0.004 mV | met |
 | stability_true_op (project) | 1 in both phases | 1 | 1 | 1 | met |
+| trim_steps (project) | within 2 mV | -0.017 to 0 mV | | | met |
 | clock_gap (project) | 100 to 500 ns | 225 ns | 227 ns | 217 ns | met |
+| noise_estimate_agreement (project), Welch against analytic | within 5% | -0.05% | -0.06% | -0.04% | met |
+| error_gain_agreement (project), tone at each OTA's input, worst OTA | within 0.5 dB | 0.144 dB | 0.145 dB | 0.157 dB | met |
 | clock_lead (project) | 20 to 100 ns | 53 ns | 55 ns | 49 ns | met |
-| trim_steps (project) | within 2 mV | -0.020 to 0.006 mV | | | met |
 
-The phase margin is the worse of the two phases. The clocks testbench's operating point converges only by ngspice's transient fallback (signoff prints a note), because the NOR latch holds two stable states at DC. The bench starts the clock from a defined level and checks that every phase starts at its rail (start_error_v), and the item stands in the pending list (clocks_operating_point).
+The phase margin is the worse of the two phases. The noise row is an estimate: ngspice has no periodic noise analysis and its devices are silent in a transient, so the model bench takes each OTA's input noise density from .noise at the corner, folds it over the OTA's closed-loop bandwidth in both phases, and adds the kT/C of every switched capacitor (design review, R1). The ripple row takes the same seeded draws of the kit's per-unit mismatch of cap_cmim at every corner; the corner's OTA gains and summing-node strays move it by less than the 0.0001 dB that it prints, so its worst draw is the same at all three. With the clock low at the operating point the clock generator has one DC state, phase 1 low and phase 2 high; the clocks testbench names it in a .nodeset, so Newton converges without stepping or ngspice's transient fallback (doc/notes/clocks-operating-point.md), and start_error_v checks that every phase starts at its rail.
+
+doc/crossings.md holds the block testbenches at the crossings of the ranges. They were run on the OTA before its repair for sampled noise (doc/notes/ota-sampled-noise.md) and on the clocks testbench before its .nodeset, and have not been rerun since, so their OTA figures describe the earlier OTA.
 
 ### Capacitor array
 
@@ -66,24 +72,29 @@ The array (design/caparray.spice, 230 units of 132 fF in three common-centroid g
 
 The summing nodes couple 4 to 7 fF to switched bottom plates, more than the plan's estimate, and the whole-filter rows above include that coupling (doc/notes/caparray-layout.md).
 
+### The model
+
+haiku_ladder/model.py is the ladder's charge balance with each capacitor's count and the unit from the netlist, each OTA's finite gain and offset, the stray capacitance at each summing node in each phase, and the noise sources. The model bench (haiku_ladder/modelbench.py) measures these at its corner, one simulation after another: the OTAs in their integrators' feedback (gain, offset and .noise), the closed loops with the whole-filter bench's wiring (the strays), and a 5 ms whole-filter transient on transistors with the extracted array, with a 1 kHz tone at the input and smaller tones at each OTA's input. It then runs the model's difference equations over a long seeded record (50 Welch segments of 10,000 samples, Hann window, half overlap) and compares the Welch total with the analytic sum of each source's transfer function. doc/notes/model-summing-node-strays.md tells why the strays are in the model.
+
 ## Simulation cost
 
-Every bench runs its simulations one after another, and signoff runs one run folder a worker. The times below are from the same clean-clone run, where eight runs shared 8 cores. Each ngspice run is one thread, so the time of a run is its core time.
+Every bench runs its simulations one after another, and signoff runs one run folder a worker. The times below are from the same clean-clone run, each the span from the first to the last file written in a run folder. Each ngspice run is one thread, so a run's span is its core time, or a little more where it waited for a core; the sum of the table is 109 core-minutes against the 102 of the whole run.
 
 | Bench | Runs | Simulated ms each | Time of one run | Core-minutes |
 |---|---|---|---|---|
-| response | 3 | 14 | 6.0 min (tt), 7.5 min (ss_cold), 5.8 min (ff_hot) | 19.2 |
-| thd | 2 | 14 | 7.6 min (ss_cold), 5.4 min (ff_hot) | 13.0 |
+| response | 3 | 14 | 5.9 min (tt), 8.1 min (ss_cold), 5.4 min (ff_hot) | 19.4 |
+| thd | 2 | 14 | 7.3 min (ss_cold), 5.4 min (ff_hot) | 12.8 |
 | power | 1 | 5 | 2.0 min | 2.0 |
-| trim | 10 | 8 (4 + 1 at code 0, 2 + 1 at the chosen code) | 3.1 to 3.9 min | 33.9 |
-| trim_steps | 1 | 23 (4 + 1, then 2 + 1 for each of six codes) | 9.6 min | 9.6 |
-| stability | 3 | | 6 to 10 s | 0.4 |
-| startup | 3 | | 1 to 3 s | 0.1 |
-| clocks | 3 | 0.2 | 11 to 14 s | 0.6 |
-| planted faults of the filter | 6 | | 26 s in all | 0.4 |
+| trim | 10 | 8 (4 + 1 at code 0, 2 + 1 at the chosen code) | 3.4 to 4.2 min | 37.9 |
+| trim_steps | 1 | 23 (4 + 1, then 2 + 1 for each of six codes) | 10.0 min | 10.0 |
+| model | 3 | 5, after the block and closed-loop decks | 2.5 min (tt), 3.4 min (ss_cold), 2.3 min (ff_hot) | 8.1 |
+| stability | 3 | | 5 to 13 s | 0.5 |
+| startup | 3 | | 1 to 2 s | 0.1 |
+| clocks | 3 | 0.2 | 7 to 9 s | 0.4 |
+| planted faults of the filter | 7 | | damping_phase 3.3 to 5.8 min a corner (13.9 in all), the other six 3.3 min in all | 17.2 |
 | array: DRC, LVS, extraction, ratios and its layout fault | 1 | | 14 s (the step times in its log) | 0.3 |
 
-The whole `.ci/run` used 81 core-minutes (4,850 s of user and system time) and took 17.6 min on 8 cores. One simulated ms of the whole filter costs 24 to 32 core-seconds (26 for the tt response, 32 at ss_cold) with the extracted array, against 64 to 116 on the first cut. The levers were each checked against the tt response (see the note on the whole-filter transient):
+The whole `.ci/run` used 102 core-minutes (6,114 s of user and system time) of the 160 that CI may use, and took 27.6 min on 8 cores. The damping_phase fault's model runs took longer than the model bench's own runs of the filter (3.3 to 5.8 min against 2.3 to 3.4). One simulated ms of the whole filter costs 23 to 35 core-seconds with the extracted array (23 for the ff_hot response, 35 at ss_cold), against 64 to 116 on the first cut. The levers were each checked against the tt response (doc/notes/filter-transient-nan.md):
 - 10 um logic devices in the clock generator and the trim, whose slow edges let the transient run at reltol 1e-3 without stops, at 0.4 times the time points of 1e-4;
 - multi-finger OTA devices in place of parallel copies (12% less time);
 - the power average over one input period after 4 ms of settling;
@@ -91,20 +102,27 @@ The whole `.ci/run` used 81 core-minutes (4,850 s of user and system time) and t
 
 ## Planted faults
 
-Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project. All four were caught in the clean-clone run.
+Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project; its first lines say that it is a deliberate test bug. All eight were caught in the clean-clone run.
 
 | Fault | Must fail | Last run |
 |---|---|---|
-| Miller capacitor returned to vss | pm_ota1, pm_ota2, pm_ota3 | caught: 29 to 36, 38 to 50 and 25 to 36 deg over the corners and phases |
-| Start-up device's gate tied to vss | startup_current, startup_time | caught: 3e-7 to 4e-5 uA, 301 to 1199 us |
-| NOR cross-coupling taken before the delay chains | clock_gap | caught: -43 to -6 ns |
+| Miller capacitor returned to vss, one run for each OTA | pm_ota1, pm_ota2, pm_ota3 | caught: 31.3 to 46.3, 36.4 to 43.5 and 33.9 to 45.1 deg over the corners and phases |
+| Start-up device's gate tied to vss, one run for each row | startup_current, startup_time | caught: 3.4e-7 to 4.6e-5 uA, 300 to 1199 us |
+| NOR cross-coupling taken before the delay chains | clock_gap | caught: -42.7 to -5.6 ns |
+| Integrator 3's damping capacitor on the phase-2 switches | model_agreement | caught: -13.27 to -11.46 dB over the three corners |
 | One unit of C32 drawn on the nets of C23 by the layout script | the array's LVS | caught: C23 is 1,393 um2 of MIM in the layout against 1,306 in the schematic, C32 2,089 against 2,176 |
+
+The review of the plan estimated that the damping fault moves the gain at 1 kHz by about 2.3 dB. With the wrong phase the damping charge returns with the wrong sign, so integrator 3 is undamped rather than damped half a period late, and the transistors' gain at 1 kHz rises 11 to 13 dB above the model's.
 
 ## Commands
 
 The typical response, the main job:
 
     make response
+
+The model bench at tt, which prints the noise estimate, the agreement with the transistors and the ripple:
+
+    make model
 
 The capacitor array's layout, build/caparray.gds, and its picture doc/caparray.png:
 
@@ -115,7 +133,15 @@ The tests, as CI runs them (pytest, then `signoff run` on every configuration in
 
     make test
 
-`.ci/run` installs what the tests need and runs `make test`.
+`.ci/run` installs what the tests need (make, and the Python packages of requirements.txt: numpy, scipy, matplotlib, pytest and klayout) and runs `make test`.
+
+The datasheet's plots, from a finished `signoff run signoff/filter.toml`, each carrying the name of that run:
+
+    make plots RUN="clean-clone CI run of 478493e"
+
+The table of electrical characteristics in doc/datasheet.md, from the same run:
+
+    python3 tools/characteristics.py build/signoff/filter/spec/values.csv
 
 The shortest testbench of each block at the crossings of the supply and temperature ranges (ss and ff MOS at 3.0 V, and each with the opposite resistor and capacitor corner), outside CI, with the results in doc/crossings.md:
 
@@ -133,9 +159,9 @@ The kit's DRC deck, which the sign-off runs on every drawn block, checks LU.b (a
 |---|---|
 | design/ | one SPICE subcircuit a block: ota, tgate, clockgen, bias, trim, caparray (written by tools/caparray.py), ladder (the array and the integrators' switches), lowpass |
 | benches/ | ngspice testbenches; include/filter_bench.inc holds the supply, agnd, clock and ADC load of the whole-filter benches |
-| haiku_ladder/ | Python: capacitor counts from the netlist, the ideal z-domain response, the waveform reader, the DFT figures, the stability log check, the production trim search and the trim benches |
+| haiku_ladder/ | Python: capacitor counts from the netlist, the ideal z-domain response, the z-domain model with its noise sources (model.py) and its bench (modelbench.py), the waveform reader, the DFT and Welch figures, the stability log check, the production trim search and the trim benches |
 | signoff/ | filter.toml, the locked filter.limits.toml, caparray.toml for the drawn array, and the pending list |
 | crossings/ | crossings.toml, the block testbenches at the crossings of the ranges (not run by CI) |
-| tools/ | the array's netlist generator, its layout script and its picture |
+| tools/ | the array's netlist generator, its layout script and its picture; the datasheet's table (characteristics.py) and plots (datasheet_plots.py) |
 | tests/ | pytest cases, cases/ with the project's own inputs, faults/ with the planted faults |
-| doc/ | design_review.rst, crossings.md and notes/ on each design failure met |
+| doc/ | datasheet.md with its plots, design_review.rst, crossings.md and notes/ on each design failure met |

@@ -85,6 +85,6 @@ The nearest approach to a limit is the gap of 196.5 ns at ss_bcs_cold, where the
 
 ## Notes
 
-- The clocks testbench's operating point converged by gmin stepping at both ss crossings and only by ngspice's transient fallback at both ff crossings, and signoff printed its note. start_error_v shows every phase within 10 uV of its rail at the start, as the clocks_operating_point item expects.
+- The clocks testbench's operating point converged by gmin stepping at both ss crossings and only by ngspice's transient fallback at both ff crossings, and signoff printed its note. start_error_v shows every phase within 10 uV of its rail at the start. These runs predate the bench's .nodeset of the one DC state, with which Newton converges directly (doc/notes/clocks-operating-point.md); the crossings were not rerun for it.
 - No row failed and no block stopped working, so no single-corner run was needed to find a cause.
 - Not run at the crossings: the response, thd, trim and trim_steps testbenches, every mismatch sample and every extracted netlist.
