@@ -131,8 +131,9 @@ such and stand in ``signoff/pending``.
        core-seconds per simulated ms.
      - Slow logic edges, which let the whole-filter benches run at reltol 1e-3,
        and merged OTA devices: 24 to 32 core-seconds per simulated ms with
-       the extracted array, and 81 core-minutes for the whole CI, in the
-       clean-clone run of c3efb6b.
+       the extracted array, and 99 core-minutes for the whole CI with the
+       model bench and its planted fault, in the clean-clone run that the
+       README names.
      - The per-ms cost in the README and the note on the whole-filter
        transient, and the total CPU time of ``.ci/run``.
    * - R12

@@ -2,7 +2,7 @@
 
 haiku-ladder is a third-order elliptic switched-capacitor lowpass for the readout channel of a sensor chip on IHP SG13G2. It sits between the sensor front end and the ADC, has its cutoff at 1 kHz with a 10 kHz clock and a transmission zero near 2.97 kHz, and runs from 3.0 to 3.6 V over -40 to 85 C. It is hard IP built from sg13_hv transistors and cap_cmim capacitors.
 
-The filter is an LDI leapfrog simulation of a doubly terminated LC ladder. Three stray-insensitive SC integrators work on two non-overlapping phases, single-ended about agnd = vdd/2, which comes from outside like the clock. Integrators 1 and 3 transfer in phase 1 and integrator 2 in phase 2. Both terminations are pre-distorted to g = 1.15 to make up for their half-sample delay, and every capacitor is a whole number of one 132 fF unit.
+The filter is an LDI leapfrog simulation of a doubly terminated LC ladder. Three stray-insensitive SC integrators work on two non-overlapping phases, single-ended about agnd = vdd/2, which comes from outside like the clock. Integrators 1 and 3 transfer in phase 1 and integrator 2 in phase 2. Both terminations are pre-distorted to g = 1.15 to make up for their half-sample delay, and every capacitor is a whole number of one 132 fF unit. The prototype has 0.1 dB of passband ripple, which the delayed terminations cannot keep: the ideal response of the counts ripples 0.39 dB from DC to 900 Hz (the model bench at tt, in the run that Results names).
 
 ```
                          clk                         trim0..4
@@ -25,7 +25,7 @@ Each integrator is an OTA with its integrating capacitor and bottom-plate switch
 
 ## Results
 
-The figures come from `signoff run` inside `.ci/run` on a clean clone of commit 478493e (2026-12-25, 8 cores, empty HOME), where both configurations ended in SIGNOFF PASS. The capacitor array is drawn and every whole-filter and stability figure simulates its extracted netlist (Magic, capacitance only). The transistor blocks (ota, tgate, clockgen, bias, trim) are not drawn, so they are simulated from their schematics with 10 fF of wiring on every node of the whole-filter benches, and signoff marks each row "met on the schematic". The model's rows are computed by the z-domain model from block simulations of the same corner. Each row gives the worst value at each corner that it names; doc/datasheet.md gives every corner and sample of every row from the same run. Rows that are not met stand in `signoff/pending`; after this run none does. A second clean-clone run, of commit 65dd585 after two changes to the model's and the spectrum's code that leave their results alone, gave the same value for every row and caught every fault (SIGNOFF PASS for both configurations, 105 core-minutes, 28.4 min on 8 cores).
+The figures come from `signoff run` inside `.ci/run` on a clean clone of commit b43b3ac (2026-12-25, 8 cores, empty HOME), where both configurations ended in SIGNOFF PASS. The capacitor array is drawn and every whole-filter and stability figure simulates its extracted netlist (Magic, capacitance only). The transistor blocks (ota, tgate, clockgen, bias, trim) are not drawn, so they are simulated from their schematics with 10 fF of wiring on every node of the whole-filter benches, and signoff marks each row "met on the schematic". The model's rows are computed by the z-domain model from block simulations of the same corner. Each row gives the worst value at each corner that it names; doc/datasheet.md gives every corner and sample of every row from the same run. Rows that are not met stand in `signoff/pending`; after this run none does.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -78,23 +78,23 @@ haiku_ladder/model.py is the ladder's charge balance with each capacitor's count
 
 ## Simulation cost
 
-Every bench runs its simulations one after another, and signoff runs one run folder a worker. The times below are from the same clean-clone run, each the span from the first to the last file written in a run folder. Each ngspice run is one thread, so a run's span is its core time, or a little more where it waited for a core; the sum of the table is 109 core-minutes against the 102 of the whole run.
+Every bench runs its simulations one after another, and signoff runs one run folder a worker. The times below are from the same clean-clone run, each the span from the first to the last file written in a run folder. Each ngspice run is one thread, so a run's span is its core time, or a little more where it waited for a core; the sum of the table is 105 core-minutes against the 99 of the whole run.
 
 | Bench | Runs | Simulated ms each | Time of one run | Core-minutes |
 |---|---|---|---|---|
-| response | 3 | 14 | 5.9 min (tt), 8.1 min (ss_cold), 5.4 min (ff_hot) | 19.4 |
-| thd | 2 | 14 | 7.3 min (ss_cold), 5.4 min (ff_hot) | 12.8 |
-| power | 1 | 5 | 2.0 min | 2.0 |
-| trim | 10 | 8 (4 + 1 at code 0, 2 + 1 at the chosen code) | 3.4 to 4.2 min | 37.9 |
+| response | 3 | 14 | 5.9 min (tt), 7.1 min (ss_cold), 5.5 min (ff_hot) | 18.5 |
+| thd | 2 | 14 | 7.5 min (ss_cold), 5.6 min (ff_hot) | 13.0 |
+| power | 1 | 5 | 2.1 min | 2.1 |
+| trim | 10 | 8 (4 + 1 at code 0, 2 + 1 at the chosen code) | 3.4 to 3.8 min | 35.4 |
 | trim_steps | 1 | 23 (4 + 1, then 2 + 1 for each of six codes) | 10.0 min | 10.0 |
-| model | 3 | 5, after the block and closed-loop decks | 2.5 min (tt), 3.4 min (ss_cold), 2.3 min (ff_hot) | 8.1 |
-| stability | 3 | | 5 to 13 s | 0.5 |
-| startup | 3 | | 1 to 2 s | 0.1 |
-| clocks | 3 | 0.2 | 7 to 9 s | 0.4 |
-| planted faults of the filter | 7 | | damping_phase 3.3 to 5.8 min a corner (13.9 in all), the other six 3.3 min in all | 17.2 |
-| array: DRC, LVS, extraction, ratios and its layout fault | 1 | | 14 s (the step times in its log) | 0.3 |
+| model | 3 | 5, after the block and closed-loop decks | 2.5 min (tt), 3.4 min (ss_cold), 2.3 min (ff_hot) | 8.2 |
+| stability | 3 | | 6 to 10 s | 0.4 |
+| startup | 3 | | 2 to 3 s | 0.1 |
+| clocks | 3 | 0.2 | 8 to 10 s | 0.4 |
+| planted faults of the filter | 7 | | damping_phase 2.5 to 6.3 min a corner (14.6 in all), the other six 2.2 min in all | 16.8 |
+| array: DRC, LVS, extraction, ratios and its layout fault | 1 | | 12 s (the step times in its log) | 0.2 |
 
-The whole `.ci/run` used 102 core-minutes (6,114 s of user and system time) of the 160 that CI may use, and took 27.6 min on 8 cores. The damping_phase fault's model runs took longer than the model bench's own runs of the filter (3.3 to 5.8 min against 2.3 to 3.4). One simulated ms of the whole filter costs 23 to 35 core-seconds with the extracted array (23 for the ff_hot response, 35 at ss_cold), against 64 to 116 on the first cut. The levers were each checked against the tt response (doc/notes/filter-transient-nan.md):
+The whole `.ci/run` used 99 core-minutes (5,916 s of user and system time) of the 160 that CI may use, and took 27.7 min on 8 cores. At ss_cold and ff_hot the damping_phase fault's model runs took longer than the model bench's own runs (6.3 and 5.8 min against 3.4 and 2.3). One simulated ms of the whole filter costs 24 to 32 core-seconds with the extracted array (24 for the ff_hot response, 32 for the ss_cold distortion run), against 64 to 116 on the first cut. The levers were each checked against the tt response (doc/notes/filter-transient-nan.md):
 - 10 um logic devices in the clock generator and the trim, whose slow edges let the transient run at reltol 1e-3 without stops, at 0.4 times the time points of 1e-4;
 - multi-finger OTA devices in place of parallel copies (12% less time);
 - the power average over one input period after 4 ms of settling;
@@ -137,7 +137,7 @@ The tests, as CI runs them (pytest, then `signoff run` on every configuration in
 
 The datasheet's plots, from a finished `signoff run signoff/filter.toml`, each carrying the name of that run:
 
-    make plots RUN="clean-clone CI run of 478493e"
+    make plots RUN="clean-clone CI run of b43b3ac"
 
 The table of electrical characteristics in doc/datasheet.md, from the same run:
 
