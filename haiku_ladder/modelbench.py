@@ -261,25 +261,32 @@ def check_operating_points(log_text):
             raise BenchError(f"an operating point of the fixtures failed or fell back ('{text}' in the log)")
 
 
-def plateaus(run_dir, prefix):
-    """{(integrator, phase): flat closed-loop gain} from {prefix}1.txt and {prefix}2.txt."""
-    result = {}
+def loop_tables(run_dir, prefix):
+    """{phase: table} of {prefix}1.txt and {prefix}2.txt, each holding every fixture's output."""
+    tables = {}
     for phase in (1, 2):
         table = waveform.read_table(run_dir / f"{prefix}{phase}.txt", "frequency")
-        for number, output in OUTPUTS.items():
-            column = table.get(f"vm({output})")
-            if column is None:
+        for output in OUTPUTS.values():
+            if f"vm({output})" not in table:
                 raise waveform.WaveformError(f"{prefix}{phase}.txt has no vm({output}) column")
-            result[number, phase] = float(np.interp(np.log(REFERENCE_HZ), np.log(table["frequency"]), column))
-    return result
+        tables[phase] = table
+    return tables
+
+
+def plateaus(tables):
+    """{(integrator, phase): flat closed-loop gain} of each phase's table."""
+    return {(number, phase): float(np.interp(np.log(REFERENCE_HZ), np.log(table["frequency"]),
+                                             table[f"vm({output})"]))
+            for phase, table in tables.items() for number, output in OUTPUTS.items()}
 
 
 def block_parameters(run_dir, log_text):
+    """(OTA noises, DC gains, offsets, unit farads, closed-loop plateaus) of the fixtures' run."""
     check_operating_points(log_text)
     offsets = phase_offsets(log_text)
     for number in OUTPUTS:
         dc_gain(log_text, 3 - HOLD_PHASE[number], number)
-    closed = {phase: waveform.read_table(run_dir / f"closed{phase}.txt", "frequency") for phase in (1, 2)}
+    closed = loop_tables(run_dir, "closed")
     otas, gains = [], []
     for number, output in OUTPUTS.items():
         hold = HOLD_PHASE[number]
@@ -294,7 +301,7 @@ def block_parameters(run_dir, log_text):
         otas.append(model.OtaNoise(frequencies, noise["inoise_spectrum"], loops))
         gains.append(dc_gain(log_text, hold, number))
     unit_farads = echoed(log_text, "unit_farads")[0]
-    return otas, tuple(gains), offsets, unit_farads
+    return otas, tuple(gains), offsets, unit_farads, plateaus(closed)
 
 
 # TRANSISTOR FIGURES
@@ -367,14 +374,14 @@ def main(argv=None):
     print(f"ngspice used {cpu.ru_utime + cpu.ru_stime:.0f} s of CPU", file=sys.stderr)
 
     # MODEL AT THIS CORNER
-    otas, gains, offsets, unit_farads = block_parameters(run_dir, blocks_log)
+    otas, gains, offsets, unit_farads, closed_plateaus = block_parameters(run_dir, blocks_log)
     capacitors = model.capacitances(counts, unit_farads)
-    strays = model.island_strays(capacitors, plateaus(run_dir, "closed"))
+    strays = model.island_strays(capacitors, closed_plateaus)
     ladder = model.Ladder(capacitors, gains, strays)
 
     # The whole-filter transient puts its shunt on every node, the inner node of each
     # cap_cmim too, so the probes are compared with the model of that circuit.
-    shunt_strays = model.island_strays(capacitors, plateaus(run_dir, "shunt"))
+    shunt_strays = model.island_strays(capacitors, plateaus(loop_tables(run_dir, "shunt")))
     probed = model.Ladder(capacitors, gains, shunt_strays)
     model_gain = float(ladder.gain_db([TONE_HZ])[0])
     samples = output_samples(run_dir)
