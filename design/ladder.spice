@@ -12,11 +12,11 @@ xcaps sum1 t1 v1 out bin b12 bd1 sum2 t2 v2 b21 b23 sum3 t3 b32 bd3 vss caparray
 
 * OUTPUT LOADS
 * Each OTA's output noise above its unity-gain frequency is sampled at the end of
-* every phase. 10 pF on v1 and v2, and 5 pF on out beside the ADC's own 5 pF,
-* narrow that band.
-xload1 v1 vss cap_cmim w=81.6u l=81.6u
-xload2 v2 vss cap_cmim w=81.6u l=81.6u
-xload3 out vss cap_cmim w=57.7u l=57.7u
+* every phase. 20 pF on v1 and v2, and 15 pF on out beside the ADC's own 5 pF,
+* narrow that band. 5 pF more on out took only 1 uV off the noise estimate.
+xload1 v1 vss cap_cmim w=115.4u l=115.4u                ; 20 pF
+xload2 v2 vss cap_cmim w=115.4u l=115.4u
+xload3 out vss cap_cmim w=100u l=100u                    ; 15 pF
 
 * INTEGRATOR 1, TRANSFERS IN PHASE 1
 xsin in bin p1 p1b vdd vss tgate
