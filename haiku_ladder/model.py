@@ -69,6 +69,10 @@ FLICKER_FIT_HZ = (10.0, 1e3)
 DRAWS = 200
 PASSBAND_HZ = 900
 
+# The islands read 0.2 to 0.3 pF of stray at tt. A reading above 1 pF is a fixture
+# or a switch phase gone wrong, not wiring, so the model stops there.
+STRAY_LIMIT = 1e-12
+
 
 class ModelError(ValueError):
     pass
@@ -194,20 +198,23 @@ def capacitances(counts, unit_farads, draw=None, unit_area_um2=None):
             for name, count in counts.items()}
 
 
-def island_strays(capacitors, plateaus):
+def island_strays(capacitors, plateaus, allowance=None):
     """{(integrator, phase): stray farads} from each OTA's closed-loop gain in its island.
 
     With the OTA's input driven and its output fed back through the feedback
-    capacitors F, the flat closed-loop gain is (sum of the island + P)/F.
+    capacitors F, the flat closed-loop gain is (sum of the island + P)/F. Each
+    stray must lie from 0 to STRAY_LIMIT, plus the island's allowance for what a
+    bench adds on purpose.
     """
     strays = {}
     for key, (island, feedback) in ISLANDS.items():
         total = sum(capacitors[name] for name in island)
         stray = plateaus[key] * sum(capacitors[name] for name in feedback) - total
-        if stray < -0.01 * total:
+        limit = STRAY_LIMIT + (0.0 if allowance is None else allowance[key])
+        if not 0.0 <= stray <= limit:
             raise ModelError(f"integrator {key[0]} in phase {key[1]}: closed-loop gain {plateaus[key]:.5g} "
-                             f"is below its capacitors' ratio")
-        strays[key] = max(stray, 0.0)
+                             f"gives a stray of {stray * 1e15:.0f} fF, outside 0 to {limit * 1e15:.0f} fF")
+        strays[key] = stray
     return strays
 
 

@@ -209,6 +209,29 @@ def bench_shunt(text):
     return values[0]
 
 
+def shunt_allowance(counts, shunt):
+    """{(integrator, phase): farads} that cshunt adds to each island, one shunt on each unit's inner node."""
+    try:
+        farads = float(shunt)
+    except ValueError:
+        raise BenchError(f"cannot read cshunt={shunt} as farads") from None
+    return {key: farads * sum(counts[name] for name in island) for key, (island, _) in model.ISLANDS.items()}
+
+
+def temperature_kelvin(environ):
+    """The corner's temperature, given in degrees Celsius by SIGNOFF_TEMP."""
+    text = environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise BenchError("SIGNOFF_TEMP is not set")
+    try:
+        celsius = float(text)
+    except ValueError:
+        raise BenchError(f"cannot read SIGNOFF_TEMP={text!r} as degrees Celsius") from None
+    if not -273.15 < celsius < 1000.0:
+        raise BenchError(f"SIGNOFF_TEMP={text!r} is not a temperature in degrees Celsius")
+    return celsius + 273.15
+
+
 def filter_deck(root):
     stop = SETTLE + SAMPLES / model.CLOCK_HZ
     probes = "".join(f"vprobe{number} probe{number} agnd sin(0 {PROBE_AMPLITUDE} {frequency:.6g} 0 0 0)\n"
@@ -358,11 +381,11 @@ def write_csv(path, header, columns):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
+    temperature = temperature_kelvin(os.environ)
     root = Path.cwd()
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(trimbench.spice_init(root))
-    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     counts, unit = netlist.read_counts(root / "design/caparray.spice")
 
     # SIMULATIONS, ONE AFTER ANOTHER
@@ -381,7 +404,8 @@ def main(argv=None):
 
     # The whole-filter transient puts its shunt on every node, the inner node of each
     # cap_cmim too, so the probes are compared with the model of that circuit.
-    shunt_strays = model.island_strays(capacitors, plateaus(loop_tables(run_dir, "shunt")))
+    shunt_strays = model.island_strays(capacitors, plateaus(loop_tables(run_dir, "shunt")),
+                                       shunt_allowance(counts, shunt))
     probed = model.Ladder(capacitors, gains, shunt_strays)
     model_gain = float(ladder.gain_db([TONE_HZ])[0])
     samples = output_samples(run_dir)
@@ -435,4 +459,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (model.ModelError, BenchError, waveform.WaveformError) as error:
+        sys.exit(f"model bench: {error}")

@@ -1,3 +1,6 @@
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -187,3 +190,89 @@ def test_shunt_deck_holds_the_closed_loops_alone(monkeypatch):
     assert "cshunt" not in plain and ".options cshunt=1e-14" in shunted
     assert "wrdata shunt1.txt" in shunted and "wrdata shunt2.txt" in shunted
     assert "noise v(" in plain and "noise v(" not in shunted and "tf v(" not in shunted
+
+
+@pytest.mark.parametrize("celsius, kelvin", [("27", 300.15), ("-40", 233.15), ("85.0", 358.15)])
+def test_temperature_in_kelvin(celsius, kelvin):
+    assert modelbench.temperature_kelvin({"SIGNOFF_TEMP": celsius}) == pytest.approx(kelvin, abs=1e-9)
+
+
+@pytest.mark.parametrize("environ", [{}, {"SIGNOFF_TEMP": ""}, {"SIGNOFF_TEMP": "hot"}, {"SIGNOFF_TEMP": "27C"},
+                                     {"SIGNOFF_TEMP": "nan"}, {"SIGNOFF_TEMP": "-300"}])
+def test_missing_or_unread_temperature_fails(environ):
+    with pytest.raises(modelbench.BenchError):
+        modelbench.temperature_kelvin(environ)
+
+
+def test_bench_reads_the_temperature_before_simulating(tmp_path, monkeypatch):
+    def no_ngspice(*args):
+        raise AssertionError("ngspice started without a temperature")
+
+    monkeypatch.chdir(Path(__file__).resolve().parents[1])
+    monkeypatch.setattr(modelbench, "run_ngspice", no_ngspice)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    with pytest.raises(modelbench.BenchError, match="SIGNOFF_TEMP"):
+        modelbench.main([])
+
+
+def test_bench_error_is_one_plain_line(tmp_path):
+    environ = {name: value for name, value in os.environ.items() if name != "SIGNOFF_TEMP"}
+    environ["SIGNOFF_DIR"] = str(tmp_path)
+    result = subprocess.run([sys.executable, "-m", "haiku_ladder.modelbench"], cwd=Path(__file__).resolve().parents[1],
+                            env=environ, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr == "model bench: SIGNOFF_TEMP is not set\n"
+
+
+def test_shunt_allowance_of_each_island():
+    counts, _ = netlist.read_counts(Path(__file__).resolve().parents[1] / "design/caparray.spice")
+    allowance = modelbench.shunt_allowance(counts, "1e-14")
+    assert allowance[2, 2] == pytest.approx((45 + 23 + 15) * 1e-14, abs=0)
+    assert allowance[1, 2] == pytest.approx((24 + 2) * 1e-14, abs=0)
+
+
+def test_unread_shunt_fails():
+    with pytest.raises(modelbench.BenchError):
+        modelbench.shunt_allowance({}, "10f")
+
+
+def write_loops(path, plateaus):
+    # each fixture's closed loop falls off from a single pole at 1 MHz
+    frequencies = np.logspace(-1, 9, 201)
+    names = " ".join(f"vm({output})" for output in modelbench.OUTPUTS.values())
+    for phase in (1, 2):
+        columns = [plateaus[number, phase] / np.sqrt(1 + (frequencies / 1e6) ** 2) for number in (1, 2, 3)]
+        lines = [f"frequency {names}"] + [" ".join(f"{value:.12e}" for value in row)
+                                          for row in zip(frequencies, *columns)]
+        (path / f"closed{phase}.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def loops_with_stray(tmp_path):
+    """(capacitors, plateaus read back from the fixtures' tables) with a given stray on integrator 3 in phase 1."""
+    counts, _ = netlist.read_counts(Path(__file__).resolve().parents[1] / "design/caparray.spice")
+    capacitors = model.capacitances(counts, 132e-15)
+
+    def read(stray):
+        strays = dict.fromkeys(model.ISLANDS, 250e-15) | {(3, 1): stray}
+        write_loops(tmp_path, {key: (sum(capacitors[name] for name in island) + strays[key])
+                               / sum(capacitors[name] for name in feedback)
+                               for key, (island, feedback) in model.ISLANDS.items()})
+        return capacitors, modelbench.plateaus(modelbench.loop_tables(tmp_path, "closed"))
+
+    return read
+
+
+def test_fixture_stray_of_the_present_design_passes(loops_with_stray):
+    capacitors, plateaus = loops_with_stray(281e-15)
+    assert model.island_strays(capacitors, plateaus)[3, 1] == pytest.approx(281e-15, rel=1e-4, abs=0)
+
+
+def test_fixture_stray_of_6_pf_stops_the_bench(loops_with_stray):
+    # integrator 3's damping capacitor switched in the wrong phase reads about 6 pF here
+    capacitors, plateaus = loops_with_stray(6e-12)
+    with pytest.raises(model.ModelError, match="integrator 3 in phase 1"):
+        model.island_strays(capacitors, plateaus)

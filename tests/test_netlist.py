@@ -58,7 +58,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_cmim_value_of_the_array_unit():
-    assert netlist.cmim_farads(9.33, 9.33) == pytest.approx(132.06e-15, rel=1e-3)
+    assert netlist.cmim_farads(9.33, 9.33) == pytest.approx(132.06e-15, rel=1e-3, abs=0)
 
 
 def test_trim_unit_from_its_param_line(tmp_path):
