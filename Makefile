@@ -1,37 +1,63 @@
-PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+# PYTHON ENVIRONMENT
+# The packages go into a virtual environment under build/, because HOME can be
+# empty or read-only in CI. Its bin/ comes first on PATH, so the benches' own
+# python3 commands under signoff find the same packages.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test response model caparray crossings layout plots
+.PHONY: test response model setup check-tools caparray crossings layout plots
 
-test: layout
+test: setup
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 
-response:
+response: setup
 	signoff sim signoff/filter.toml response --corner tt
 
-model:
+model: setup
 	signoff sim signoff/filter.toml model --corner tt
 
 # Datasheet figures from a finished sign-off run, named by RUN
-plots:
+plots: $(VENV)/installed
 	test -n "$(RUN)"
 	$(PYTHON) tools/datasheet_plots.py build/signoff/filter/spec --run "$(RUN)"
 
-crossings:
+crossings: setup
 	signoff run crossings/crossings.toml -j 2
 
+# SET-UP
+setup: check-tools $(VENV)/installed layout
+
+check-tools:
+	@for tool in ngspice signoff python3; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice" || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2" >&2; exit 1; }
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# LAYOUT
 layout: build/caparray.gds
 
-build/caparray.gds: tools/caparray_layout.py design/caparray.spice haiku_ladder/netlist.py
+build/caparray.gds: tools/caparray_layout.py design/caparray.spice haiku_ladder/netlist.py | $(VENV)/installed
 	$(PYTHON) tools/caparray_layout.py $@
 
-doc/caparray.png: build/caparray.gds tools/caparray_plot.py
+doc/caparray.png: build/caparray.gds tools/caparray_plot.py | $(VENV)/installed
 	$(PYTHON) tools/caparray_plot.py $< --output $@
 
 caparray: design/caparray.spice
 
-design/caparray.spice: tools/caparray.py
+design/caparray.spice: tools/caparray.py | $(VENV)/installed
 	$(PYTHON) tools/caparray.py --output $@

@@ -1,9 +1,14 @@
 clock generator gaps, early-phase leads and supply current
+.include design/trim.spice
+.include design/ladder.spice
 
 * SUPPLY, AGND AND CLOCK
+* agnd is vdd/2 behind 100 ohm in its Norton form. As a voltage source its branch
+* current, the leakage of every switch on agnd, entered the convergence test, and
+* the operating point fell back to a transient one.
 vdd vdd 0 {vdd}
-vagnd agndsrc 0 {vdd/2}
-ragnd agndsrc agnd 100
+iagnd 0 agnd {vdd/2/100}
+ragnd agnd 0 100
 vclk clksrc 0 pulse(0 {vdd} 50u 20n 20n {50u-20n} 100u)
 rclk clksrc clk 1k
 
@@ -13,40 +18,28 @@ xdut vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
 * START LEVELS
 * The clock is low at the operating point, so the generator has one DC state:
 * phase 1 low, phase 2 high. Newton starts from it; from zero it needed gmin
-* stepping at ss_cold and the transient fallback at ff_hot.
+* stepping at ss_cold and the transient fallback at ff_hot. The trim's logic
+* at code 0 in phase 2 is named too, because without it tt needs gmin stepping.
 .nodeset v(xdut.clkb)={vdd} v(xdut.n1)=0 v(xdut.s1)={vdd} v(xdut.a1)=0 v(xdut.m1)={vdd} v(xdut.c1)=0
 .nodeset v(p1eb)={vdd} v(p1e)=0 v(p1b)={vdd} v(p1)=0
 .nodeset v(xdut.n2)={vdd} v(xdut.n2x)={vdd} v(xdut.s2)=0 v(xdut.a2)={vdd} v(xdut.m2)=0 v(xdut.c2)={vdd}
 .nodeset v(p2eb)=0 v(p2e)={vdd} v(p2b)=0 v(p2)={vdd}
+.nodeset v(xtrim.sign_b)={vdd} v(xtrim.vsp)={vdd} v(xtrim.vss_phase_b)={vdd} v(xtrim.vss_phase)=0 v(xtrim.agnd_phase_b)=0
+.nodeset v(xtrim.to_vss0_b)={vdd} v(xtrim.to_vss0)=0 v(xtrim.to_agnd0)={vdd} v(xtrim.to_agnd0_b)=0
+.nodeset v(xtrim.to_vss1_b)={vdd} v(xtrim.to_vss1)=0 v(xtrim.to_agnd1)={vdd} v(xtrim.to_agnd1_b)=0
+.nodeset v(xtrim.to_vss2_b)={vdd} v(xtrim.to_vss2)=0 v(xtrim.to_agnd2)={vdd} v(xtrim.to_agnd2_b)=0
+.nodeset v(xtrim.to_vss3_b)={vdd} v(xtrim.to_vss3)=0 v(xtrim.to_agnd3)={vdd} v(xtrim.to_agnd3_b)=0
 
-* SWITCH LOAD
-* Every output pair drives the gates of 20 transmission gates, as in the filter.
-.subckt gateload on onb vdd vss agnd
-x01 agnd agnd on onb vdd vss tgate
-x02 agnd agnd on onb vdd vss tgate
-x03 agnd agnd on onb vdd vss tgate
-x04 agnd agnd on onb vdd vss tgate
-x05 agnd agnd on onb vdd vss tgate
-x06 agnd agnd on onb vdd vss tgate
-x07 agnd agnd on onb vdd vss tgate
-x08 agnd agnd on onb vdd vss tgate
-x09 agnd agnd on onb vdd vss tgate
-x10 agnd agnd on onb vdd vss tgate
-x11 agnd agnd on onb vdd vss tgate
-x12 agnd agnd on onb vdd vss tgate
-x13 agnd agnd on onb vdd vss tgate
-x14 agnd agnd on onb vdd vss tgate
-x15 agnd agnd on onb vdd vss tgate
-x16 agnd agnd on onb vdd vss tgate
-x17 agnd agnd on onb vdd vss tgate
-x18 agnd agnd on onb vdd vss tgate
-x19 agnd agnd on onb vdd vss tgate
-x20 agnd agnd on onb vdd vss tgate
-.ends gateload
-xload1 p1 p1b vdd 0 agnd gateload
-xload1e p1e p1eb vdd 0 agnd gateload
-xload2 p2 p2b vdd 0 agnd gateload
-xload2e p2e p2eb vdd 0 agnd gateload
+* FILTER LOAD
+* The ladder cell and the trim take the phases as in the filter, the trim at
+* code 0 as in the whole-filter benches. The OTAs are left out, and the input,
+* their outputs and their summing nodes are tied to agnd. In the filter these
+* nets sit on 10 pF loads or on the integrating capacitors and move by millivolts
+* at a clock edge against the full gate swing, so the gates draw the same charge,
+* and the summing nodes, which have no DC path of their own, get a defined
+* operating point.
+xladder vdd 0 agnd agnd agnd agnd agnd agnd agnd agnd p1 p1b p1e p1eb p2 p2b p2e p2eb ladder
+xtrim vdd 0 agnd agnd p1 p1b p1e p1eb p2 p2b p2e p2eb 0 0 0 0 0 trim
 
 .options method=gear reltol=1e-4
 

@@ -18,7 +18,7 @@ xmp1a n1x clkb vdd vdd sg13_hv_pmos w=1u l=10u ng=1
 xmp1b n1 p2 n1x vdd sg13_hv_pmos w=1u l=10u ng=1
 
 * PHASE 1 GAP DELAY
-xmn1s s1 n1 vss vss sg13_hv_nmos w=0.5u l=10u ng=1     ; with the gate delays, a gap of about 225 ns
+xmn1s s1 n1 vss vss sg13_hv_nmos w=0.5u l=10u ng=1     ; with the gate delays, a gap of about 229 ns in the filter
 xmp1s s1 n1 vdd vdd sg13_hv_pmos w=0.5u l=5u ng=1     ; matched to the nmos so that both edges are delayed
 xc1s s1 vss cap_cmim w=28u l=28u
 xmn1r a1 s1 vss vss sg13_hv_nmos w=0.5u l=1u ng=1      ; long to limit crossbar current on the slow ramp
@@ -32,7 +32,7 @@ xmp1e p1e p1eb vdd vdd sg13_hv_pmos w=1u l=10u ng=1
 
 * PHASE 1 LEAD DELAY
 xmn1l m1 a1 vss vss sg13_hv_nmos w=0.5u l=6u ng=1      ; matched to the pmos, so the main phase also rises late
-xmp1l m1 a1 vdd vdd sg13_hv_pmos w=0.5u l=3u ng=1     ; with the gate delays, a lead of about 53 ns
+xmp1l m1 a1 vdd vdd sg13_hv_pmos w=0.5u l=3u ng=1     ; with the gate delays, a lead of about 69 ns in the filter
 xc1l m1 vss cap_cmim w=16u l=16u
 xmn1c c1 m1 vss vss sg13_hv_nmos w=0.5u l=1u ng=1
 xmp1c c1 m1 vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1

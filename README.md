@@ -116,6 +116,8 @@ The review of the plan estimated that the damping fault moves the gain at 1 kHz 
 
 ## Commands
 
+`make response`, `make model`, `make test` and `make crossings` first set up what they need, so they also run on a fresh clone with HOME empty. They fail when ngspice, signoff or the kit under `$PDK_ROOT` (default /opt/pdk) is missing. They install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest and klayout) into a virtual environment in build/venv, whose bin/ goes first on PATH for the benches' own scripts too, and they draw the array's layout, build/caparray.gds.
+
 The typical response, the main job:
 
     make response
@@ -133,7 +135,7 @@ The tests, as CI runs them (pytest, then `signoff run` on every configuration in
 
     make test
 
-`.ci/run` installs what the tests need (make, and the Python packages of requirements.txt: numpy, scipy, matplotlib, pytest and klayout) and runs `make test`.
+`.ci/run` installs make where it is missing, gives the run a temporary HOME where HOME is empty or read-only, and runs `make test`.
 
 The datasheet's plots, from a finished `signoff run signoff/filter.toml`, each carrying the name of that run:
 

@@ -11,3 +11,15 @@ In the whole filter the generator had two faults that its own testbench did not 
 ## Weak logic for the whole filter
 
 Every logic device of the generator is now 10 um long (0.5 um NMOS, 1 um PMOS), and so is every logic device of the trim. This is for the simulator, not for the timing (see the note on the whole-filter transient): each edge now takes about 10 ns, and a time step that lands on an edge no longer lets Newton throw the next node tens of volts past the rail. The slower gates lengthen both delays. The clocks testbench gives a gap of 225 ns and a lead of 53 ns at tt, 227 and 55 ns at ss_cold, and 217 and 49 ns at ff_hot, all inside their windows, and the planted fault with the cross-coupling taken before the delay chains still overlaps the phases by 24 ns at tt.
+
+## On the filter's own load
+
+The clocks testbench loaded every output pair with 20 transmission gates. In the filter, p1 and p2 drive the 7 switches of their phase in the ladder cell and four of the trim's 10 um logic devices, and p1e and p2e drive 4 switches each. The trim's long devices make the main phases the heavier ones, so the main phase falls later and the lead grows. The testbench now instantiates the ladder cell and the trim as the lowpass connects them, and gives the following figures.
+
+| Corner | Gap | Lead |
+|---|---|---|
+| tt | 228.9 ns | 68.8 ns |
+| ss_cold | 229.5 ns | 69.7 ns |
+| ff_hot | 220.9 ns | 66.6 ns |
+
+Both stay inside their windows (100 to 500 ns and 20 to 100 ns), but the lead keeps only 30 ns below its maximum at ss_cold, against 45 ns on the old load. The generator is unchanged, and with the planted fault applied the phases overlap by 35.5 ns at tt.
