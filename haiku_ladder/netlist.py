@@ -23,6 +23,10 @@ NETS = {
 }
 CAPACITORS = tuple(NETS)
 
+# Summing nodes, and the bottom plates that the switches move between the input and agnd
+SUMMING_NODES = ("sum1", "sum2", "sum3")
+SWITCHED_PLATES = ("bin", "b12", "bd1", "b21", "b23", "b32", "bd3")
+
 # The array's ports, the filter's nets
 PORTS = ("sum1", "t1", "v1", "out", "bin", "b12", "bd1", "sum2", "t2", "v2", "b21", "b23",
          "sum3", "t3", "b32", "bd3", "vss")

@@ -86,6 +86,28 @@ def measured_capacitances(log_text):
     return values
 
 
+def measured_couplings(log_text):
+    """{(summing node, bottom plate): farads} from the 'coupling SUM PLATE VALUE' lines, each pair exactly once."""
+    values = {}
+    for line in log_text.splitlines():
+        words = line.split()
+        if not words or words[0] != "coupling":
+            continue
+        pair = tuple(words[1:3])
+        if (len(words) != 4 or pair[0] not in netlist.SUMMING_NODES or pair[1] not in netlist.SWITCHED_PLATES
+                or pair in values):
+            raise LogError(f"cannot read '{line.strip()}'")
+        try:
+            values[pair] = float(words[3])
+        except ValueError:
+            raise LogError(f"cannot read '{line.strip()}'") from None
+    missing = [f"{node} to {plate}" for node in netlist.SUMMING_NODES for plate in netlist.SWITCHED_PLATES
+               if (node, plate) not in values]
+    if missing:
+        raise LogError(f"the log holds no coupling of {', '.join(missing)}")
+    return values
+
+
 def ratio_errors(capacitances, counts):
     """Percent error of each branch capacitor's ratio to its integrating capacitor against the counts."""
     return {name: 100 * ((capacitances[name] / capacitances[integrating]) / (counts[name] / counts[integrating]) - 1)
@@ -108,8 +130,11 @@ def main(argv=None):
     if args.bench == "caparray":
         log_text = (Path(args.run_dir) / "run.log").read_text()
         counts, _ = netlist.read_counts(args.caparray)
-        for error in ratio_errors(measured_capacitances(log_text), counts).values():
+        errors = ratio_errors(measured_capacitances(log_text), counts)
+        couplings = measured_couplings(log_text)
+        for error in errors.values():
             print(f"ratio_error_pct = {error:.4f}")
+        print(f"sum_coupling_ff = {max(couplings.values()) * 1e15:.4f}")
         return
     samples = output_samples(args.run_dir)
     if args.bench == "response":

@@ -1,7 +1,9 @@
 import importlib.util
 from pathlib import Path
 
-from haiku_ladder import netlist
+import pytest
+
+from haiku_ladder import netlist, post
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -37,16 +39,41 @@ def test_each_capacitor_stays_in_one_group():
         assert len({group for group, _, _ in sites}) == 1, name
 
 
-def test_every_centroid_within_a_third_of_a_pitch_of_its_group_centre():
+def centroid(sites):
+    rows = [row for _, row, _ in sites]
+    columns = [column for _, _, column in sites]
+    return sum(rows) / len(rows), sum(columns) / len(columns)
+
+
+def test_every_centroid_within_0_3_pitch_of_its_integrating_capacitor():
+    units = placed_units()
+    for name, integrating in post.INTEGRATING.items():
+        row, column = centroid(units[name])
+        centre = centroid(units[integrating])
+        offset = ((row - centre[0]) ** 2 + (column - centre[1]) ** 2) ** 0.5
+        assert offset <= 0.3, f"{name}: {offset:.3f} pitch from {integrating}"
+
+
+def test_every_column_holds_one_top_plate_net():
     for group in LAYOUT.GROUPS:
-        sites = LAYOUT.table(group)
-        centre = ((len(sites) - 1) / 2, (len(sites[0]) - 1) / 2)
-        for name in {name for row in sites for name in row} - {LAYOUT.DUMMY}:
-            places = [(row, column) for row, names in enumerate(sites) for column, site in enumerate(names) if site == name]
-            row = sum(place[0] for place in places) / len(places)
-            column = sum(place[1] for place in places) / len(places)
-            offset = ((row - centre[0]) ** 2 + (column - centre[1]) ** 2) ** 0.5
-            assert offset <= 0.3, f"{name}: {offset:.2f} pitch"
+        for column in zip(*LAYOUT.table(group)):
+            nets = {netlist.NETS[name][0] for name in column if name != LAYOUT.DUMMY}
+            assert len(nets) == 1, f"{group['name']}: {sorted(nets)}"
+
+
+def test_a_column_of_two_top_plate_nets_is_refused(monkeypatch):
+    group = dict(LAYOUT.GROUPS[2])
+    group["sites"] = group["sites"].replace("c32", "ck3", 1)
+    monkeypatch.setattr(LAYOUT, "GROUPS", [LAYOUT.GROUPS[0], LAYOUT.GROUPS[1], group])
+    with pytest.raises(SystemExit, match="share a track"):
+        LAYOUT.draw(LAYOUT.UNIT)
+
+
+def test_bottom_plates_are_switched_or_integrator_outputs():
+    bottoms = {bottom for _, bottom in netlist.NETS.values()}
+    assert bottoms - set(netlist.SWITCHED_PLATES) == {"v1", "v2", "out"}
+    for top, bottom in netlist.NETS.values():
+        assert (bottom in netlist.SWITCHED_PLATES) == (top not in netlist.SUMMING_NODES)
 
 
 def test_rows_of_a_group_have_equal_length():

@@ -36,11 +36,15 @@ def test_run_without_a_waveform_fails(tmp_path):
         post.main(["response", "--run-dir", str(tmp_path)])
 
 
-def array_log(counts, skew=None):
-    lines = ["Circuit: capacitor array ratios, wiring included"]
+def array_log(counts, skew=None, worst=("sum3", "b32")):
+    lines = ["Circuit: capacitor array ratios and summing-node coupling, wiring included"]
     for name, count in counts.items():
         farads = count * 132e-15 * (1.01 if name == skew else 1.0)
         lines.append(f"capacitance {name} {farads:.6e}")
+    for node in netlist.SUMMING_NODES:
+        for plate in netlist.SWITCHED_PLATES:
+            farads = 1.25e-15 if (node, plate) == worst else 0.2e-15
+            lines.append(f"coupling {node} {plate} {farads:.6e}")
     return "\n".join(lines) + "\n"
 
 
@@ -71,3 +75,45 @@ def test_array_log_with_a_garbled_value_fails():
     counts = netlist.read_counts(ROOT / "design/caparray.spice")[0]
     with pytest.raises(post.LogError, match="cannot read"):
         post.measured_capacitances(array_log(counts).replace("capacitance cd1 ", "capacitance cd1 x"))
+
+
+def test_couplings_of_every_summing_node_and_switched_plate():
+    counts = netlist.read_counts(ROOT / "design/caparray.spice")[0]
+    couplings = post.measured_couplings(array_log(counts))
+    assert len(couplings) == len(netlist.SUMMING_NODES) * len(netlist.SWITCHED_PLATES)
+    assert max(couplings, key=couplings.get) == ("sum3", "b32")
+
+
+def test_array_post_prints_the_worst_coupling_in_ff(tmp_path, capsys):
+    counts = netlist.read_counts(ROOT / "design/caparray.spice")[0]
+    (tmp_path / "run.log").write_text(array_log(counts, worst=("sum1", "bd1")))
+    post.main(["caparray", "--run-dir", str(tmp_path), "--caparray", str(ROOT / "design/caparray.spice")])
+    lines = capsys.readouterr().out.splitlines()
+    assert sum(line.startswith("ratio_error_pct = ") for line in lines) == len(post.INTEGRATING)
+    assert lines[-1] == "sum_coupling_ff = 1.2500"
+
+
+def test_array_log_with_a_coupling_missing_fails():
+    counts = netlist.read_counts(ROOT / "design/caparray.spice")[0]
+    text = "\n".join(line for line in array_log(counts).splitlines() if line != "coupling sum2 bd3 2.000000e-16")
+    with pytest.raises(post.LogError, match="sum2 to bd3"):
+        post.measured_couplings(text)
+
+
+@pytest.mark.parametrize("line", [
+    "coupling sum1 bin",
+    "coupling sum1 bin x1e-16",
+    "coupling sum1 v1 2e-16",
+    "coupling t1 bin 2e-16",
+])
+def test_array_log_with_an_unread_coupling_line_fails(line):
+    counts = netlist.read_counts(ROOT / "design/caparray.spice")[0]
+    text = array_log(counts).replace("coupling sum1 bin 2.000000e-16", line)
+    with pytest.raises(post.LogError, match="cannot read"):
+        post.measured_couplings(text)
+
+
+def test_array_log_with_a_coupling_twice_fails():
+    counts = netlist.read_counts(ROOT / "design/caparray.spice")[0]
+    with pytest.raises(post.LogError, match="cannot read"):
+        post.measured_couplings(array_log(counts) + "coupling sum1 bin 2e-16\n")

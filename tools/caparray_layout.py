@@ -45,11 +45,10 @@ TIE_TRACK = 2.05
 # every wire runs above or below the plates at the 12 um pitch.
 
 # TOPMETAL1 TRACKS, x of the centre
-# A track near the MIM's edge couples to the plate rim of every unit that it crosses. The
-# summing-node track runs in the middle, where that coupling to switched bottom plates is least.
+# A track near the MIM's edge couples to the plate rim of every unit that it crosses, so the
+# summing-node and t tracks both run in the middle of the column, where that coupling is least.
 TRACK_WIDTH = 1.64
-TOP_TRACK = 1.265
-SUM_TRACK = 4.665
+PLATE_TRACK = 4.665
 VSS_TRACK = 8.065
 TRACK_INSET = 0.2  # a track ends inside its last MIM, never on the MIM's edge
 
@@ -59,8 +58,8 @@ TOPVIA_PITCH = 1.26
 TOPVIA_MARGIN = 0.36  # MIM.d
 
 # METAL4 TRACKS UNDER THE PLATES, x of the centre
-# Slots 1 and 2 lie beside the summing-node track and carry no switched plate but bd1.
-# No slot lies under a top-plate track.
+# Slots 1 and 2 lie beside the top-plate track. Of the switched plates only bd1 takes one,
+# and only in the t1 columns. No slot lies under a top-plate track.
 M4_SLOTS = (0.0, 3.15, 6.3, 7.35, 8.4, 9.45)
 M4_WIDTH = 0.5
 VIA = 0.19
@@ -88,9 +87,11 @@ SUM_STRAP_GAP = 1.72  # above the end of the vss tracks
 TOP_STRAP_BELOW = 2.0  # under the MIM of the bottom ring row
 
 # GROUPS
-# Each table is the group's grid seen from above, top row first, without its ring.
-# Every capacitor's units sit in pairs mirrored through the centre of the grid. Odd
-# counts keep one unit at or next to the centre, and "-" is a spare site (dummy on vss).
+# Each table is the group's grid seen from above, top row first, without its ring, and
+# "-" is a spare site (dummy on vss). A column holds units of one top-plate net only, so
+# no summing-node or t track crosses a plate of the other net. Every capacitor's units
+# sit in pairs mirrored through the centre of the grid. An odd count leaves one unit next
+# to the centre, mirrored by a spare or by the odd unit of the other capacitor.
 GROUPS = [
     {
         "name": "integrator 1",
@@ -99,15 +100,15 @@ GROUPS = [
         "top": "t1",
         "m4": {"vss": 0, "v1": 1, "bd1": 2, "out": 3, "bin": 4, "b12": 5},
         "sites": """
-            ck1  cin  c12  cd1  ck1  c12  cd1  ck1  cd1
-            cin  -    cd1  ck1  cin  ck1  cin  c12  cin
-            cd1  ck1  c12  cin  ck1  cd1  c12  cin  ck1
-            cin  ck1  cin  c12  cd1  cin  ck1  c12  ck1
-            c12  cd1  cx13 ck1  c12  ck1  cx13 cd1  c12
-            ck1  c12  ck1  cin  -    c12  cin  ck1  cin
-            ck1  cin  c12  cd1  ck1  cin  c12  ck1  cd1
-            cin  c12  cin  ck1  cin  ck1  cd1  -    cin
-            cd1  ck1  cd1  c12  ck1  cd1  c12  cin  ck1
+            -    ck1  c12  cin  ck1  cin  cd1  ck1  c12
+            cin  ck1  cd1  cd1  ck1  c12  c12  ck1  cd1
+            c12  ck1  cin  c12  ck1  cin  cin  ck1  cin
+            cd1  ck1  c12  cin  ck1  cd1  cd1  ck1  c12
+            cin  cx13 cin  c12  -    cd1  cin  cx13 cin
+            c12  ck1  cd1  cd1  ck1  cin  c12  ck1  cd1
+            cin  ck1  cin  cin  ck1  c12  cin  ck1  c12
+            cd1  ck1  c12  c12  ck1  cd1  cd1  ck1  cin
+            c12  ck1  cd1  cin  ck1  cin  c12  ck1  -
         """,
     },
     {
@@ -117,33 +118,35 @@ GROUPS = [
         "top": "t2",
         "m4": {"vss": 0, "v2": 1, "b21": 3, "b23": 4},
         "sites": """
-            ck2  -    ck2  ck2  ck2  c23  c21  ck2  c21  ck2
-            ck2  ck2  c23  ck2  c23  c21  ck2  c21  ck2  c21
-            ck2  -    c21  c23  ck2  ck2  c21  ck2  c21  ck2
-            c21  ck2  c23  ck2  c23  -    ck2  c21  ck2  c23
-            ck2  c23  ck2  c21  ck2  c21  c21  ck2  c23  ck2
-            c23  ck2  c21  ck2  -    -    ck2  c23  ck2  c21
-            ck2  c21  ck2  c21  ck2  ck2  c23  c21  -    ck2
-            c21  ck2  c21  ck2  c21  c23  ck2  c23  ck2  ck2
-            ck2  c21  ck2  c21  c23  ck2  ck2  ck2  -    ck2
+            -    c21  ck2  c23  ck2  c21  ck2  c23  -
+            ck2  c23  ck2  c21  ck2  c21  ck2  c21  ck2
+            ck2  c21  ck2  -    ck2  c23  ck2  c21  ck2
+            ck2  c21  ck2  c21  ck2  c21  ck2  c23  ck2
+            ck2  c23  ck2  c21  ck2  c23  ck2  c21  ck2
+            ck2  c21  ck2  c23  -    c23  ck2  c23  ck2
+            ck2  c23  ck2  c21  ck2  c21  ck2  c21  ck2
+            ck2  c21  ck2  c23  ck2  -    ck2  c21  ck2
+            ck2  c21  ck2  c21  ck2  c21  ck2  c23  ck2
+            -    c23  ck2  c21  ck2  c23  ck2  c21  -
         """,
     },
     {
         "name": "integrator 3",
-        "column": 23,
+        "column": 22,
         "sum": "sum3",
         "top": "t3",
         "m4": {"vss": 0, "out": 1, "v1": 3, "b32": 4, "bd3": 5},
         "sites": """
-            ck3  cd3  ck3  cd3  ck3  c32  cd3  c32
-            c32  ck3  c32  ck3  c32  ck3  c32  ck3
-            cd3  c32  cd3  c32  ck3  c32  ck3  c32
-            ck3  cx31 ck3  cx31 c32  cd3  c32  cd3
-            cx31 ck3  -    c32  cd3  -    ck3  cx31
-            cd3  c32  cd3  c32  -    ck3  cx31 ck3
-            c32  ck3  c32  ck3  c32  cd3  c32  cd3
-            ck3  c32  ck3  c32  ck3  c32  ck3  c32
-            c32  cd3  c32  ck3  cd3  ck3  cd3  ck3
+            c32  ck3  cd3  ck3  c32  ck3  c32
+            cd3  ck3  c32  ck3  c32  ck3  c32
+            c32  ck3  cd3  ck3  cd3  ck3  cd3
+            c32  cx31 c32  cx31 c32  ck3  c32
+            cd3  ck3  c32  cx31 cd3  ck3  c32
+            c32  ck3  cd3  -    cd3  ck3  cd3
+            c32  ck3  c32  cx31 c32  cx31 c32
+            cd3  ck3  cd3  ck3  cd3  ck3  c32
+            c32  ck3  c32  ck3  c32  ck3  cd3
+            c32  ck3  c32  ck3  cd3  ck3  c32
         """,
     },
 ]
@@ -241,8 +244,7 @@ def draw(unit):
                 name = DUMMY if ring else sites[rows - row][column - 1]
                 array.unit(x, y, height + (TIE_PLATE if row == top_row else ENCLOSURE))
                 top, bottom = ("vss", "vss") if name == DUMMY else NETS[name]
-                track = {group["sum"]: SUM_TRACK, group["top"]: TOP_TRACK, "vss": VSS_TRACK}[top]
-                array.topvias(x + track, y)
+                array.topvias(x + (VSS_TRACK if top == "vss" else PLATE_TRACK), y)
                 array.via4(x + M4_SLOTS[slots[bottom]], y)
                 tops.setdefault(top, []).append(y)
                 bottoms.setdefault(bottom, []).append(y)
@@ -252,16 +254,18 @@ def draw(unit):
             array.vertical(TOPMETAL1, x + VSS_TRACK, TRACK_WIDTH, TRACK_INSET, top_row * PITCH + height + TIE_TRACK)
             array.square(TOPVIA1, x + VSS_TRACK, tie, TOPVIA)
 
-            # SUMMING-NODE AND TOP-PLATE TRACKS
-            for net, centre in ((group["sum"], SUM_TRACK), (group["top"], TOP_TRACK)):
-                if net in tops:
-                    straps[net].append(x + centre)
-            if group["sum"] in tops:
+            # SUMMING-NODE OR TOP-PLATE TRACK
+            nets = set(tops) - {"vss"}
+            if len(nets) > 1:
+                raise SystemExit(f"{group['name']}, column {column}: units of {' and '.join(sorted(nets))} share a track")
+            if group["sum"] in nets:
                 bottom_unit = min(tops[group["sum"]])
-                array.vertical(TOPMETAL1, x + SUM_TRACK, TRACK_WIDTH, bottom_unit + TRACK_INSET, sum_strap_top(top_row, height))
-            if group["top"] in tops:
+                array.vertical(TOPMETAL1, x + PLATE_TRACK, TRACK_WIDTH, bottom_unit + TRACK_INSET, sum_strap_top(top_row, height))
+                straps[group["sum"]].append(x + PLATE_TRACK)
+            elif group["top"] in nets:
                 top_unit = max(tops[group["top"]])
-                array.vertical(TOPMETAL1, x + TOP_TRACK, TRACK_WIDTH, -TOP_STRAP_BELOW - STRAP_WIDTH, top_unit + height - TRACK_INSET)
+                array.vertical(TOPMETAL1, x + PLATE_TRACK, TRACK_WIDTH, -TOP_STRAP_BELOW - STRAP_WIDTH, top_unit + height - TRACK_INSET)
+                straps[group["top"]].append(x + PLATE_TRACK)
 
             # BOTTOM-PLATE TRACKS, down to their collectors
             for net, ys in bottoms.items():

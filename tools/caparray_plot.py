@@ -12,6 +12,7 @@ import klayout.lay as lay
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 SHOWN = {"MIM.drawing", "Metal3.drawing", "Metal4.drawing", "Metal5.drawing", "TopMetal1.drawing",
          "Metal3.text", "TopMetal1.text"}
+MARGIN = 6.0  # um
 
 
 def text_chunk(key, value):
@@ -43,7 +44,8 @@ def main():
     view.max_hier()
     view.zoom_fit()
 
-    box = view.active_cellview().cell.dbbox()
+    # A margin keeps the labels on the straps at the cell's top edge in the picture
+    box = view.active_cellview().cell.dbbox().enlarged(MARGIN, MARGIN)
     height = int(args.width * box.height() / box.width()) + 1
     options = {"width": args.width, "height": height, "linewidth": 0, "oversampling": 1, "resolution": 0,
                "target": box, "monochrome": False}
