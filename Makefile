@@ -10,6 +10,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
+JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test response model setup check-tools caparray crossings layout plots
@@ -32,7 +33,7 @@ plots: $(VENV)/installed
 	$(PYTHON) tools/datasheet_plots.py build/signoff/filter/spec --run "$(RUN)"
 
 crossings: setup
-	signoff run crossings/crossings.toml -j 2
+	signoff run crossings/crossings.toml -j $(JOBS)
 
 # SET-UP
 setup: check-tools $(VENV)/installed layout

@@ -32,8 +32,8 @@ xmp1e p1e p1eb vdd vdd sg13_hv_pmos w=1u l=10u ng=1
 
 * PHASE 1 LEAD DELAY
 xmn1l m1 a1 vss vss sg13_hv_nmos w=0.5u l=6u ng=1      ; matched to the pmos, so the main phase also rises late
-xmp1l m1 a1 vdd vdd sg13_hv_pmos w=0.5u l=3u ng=1     ; with the gate delays, a lead of about 69 ns in the filter
-xc1l m1 vss cap_cmim w=16u l=16u
+xmp1l m1 a1 vdd vdd sg13_hv_pmos w=0.5u l=3u ng=1     ; with the gate delays, a lead of about 49 ns in the filter
+xc1l m1 vss cap_cmim w=11.3u l=11.3u                   ; 0.19 pF
 xmn1c c1 m1 vss vss sg13_hv_nmos w=0.5u l=1u ng=1
 xmp1c c1 m1 vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1
 
@@ -65,7 +65,7 @@ xmp2e p2e p2eb vdd vdd sg13_hv_pmos w=1u l=10u ng=1
 * PHASE 2 LEAD DELAY
 xmn2l m2 a2 vss vss sg13_hv_nmos w=0.5u l=6u ng=1
 xmp2l m2 a2 vdd vdd sg13_hv_pmos w=0.5u l=3u ng=1
-xc2l m2 vss cap_cmim w=16u l=16u
+xc2l m2 vss cap_cmim w=11.3u l=11.3u
 xmn2c c2 m2 vss vss sg13_hv_nmos w=0.5u l=1u ng=1
 xmp2c c2 m2 vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1
 

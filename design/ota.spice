@@ -14,6 +14,17 @@ xrf ib gate vss rhigh w=0.5u l=3300u                     ; 10 Mohm at 27 C
 xcf gate vss cap_cmim w=51.6u l=51.6u                    ; 4 pF
 xm5 tail gate vss vss sg13_hv_nmos w=8u l=4u ng=2        ; tail 2 x ib
 
+* FAST START
+* Through the 10 Mohm alone the filter takes about 150 us to charge after power-up,
+* the output sits at a rail meanwhile, and the integrators start with about 1 V of
+* error that 4 ms of settling leaves at 0.3 mV. While the filter's node is low,
+* xsn is off, the weak xsp holds sense high and xbp shorts the resistor. Once the
+* node nears its final voltage, xsn pulls sense to about 20 mV and xbp is off by
+* 0.6 V or more.
+xsn sense gate vss vss sg13_hv_nmos w=16u l=4u ng=2       ; four times xm0
+xsp sense vss vdd vdd sg13_hv_pmos w=0.5u l=40u ng=1      ; weak pull-up
+xbp ib sense gate vss sg13_hv_nmos w=1u l=1u ng=1         ; bypass of xrf
+
 * INPUT PAIR
 * NMOS leaves the tail 0.56 V at ss_cold with the inputs at 1.5 V, where a PMOS
 * pair would have about 0.5 V against vdd and a larger gate voltage.

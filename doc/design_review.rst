@@ -247,8 +247,9 @@ Repairs after the first cut
    * - LU.b and the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f,
        TM2.bR).
      - Checked by the kit's DRC deck in the sign-off of every drawn block, so
-       the project writes no script of its own for them (open item
-       own_rule_checks). The array's layout script places every plate and
-       track on a fixed pitch that keeps the wide-line spaces, and draws a
-       substrate tie under the vss collector.
+       the project writes no script of its own for them. This is a decision,
+       not a part still to build, so it no longer stands in the pending list.
+       The array's layout script places every plate and track on a fixed
+       pitch that keeps the wide-line spaces, and draws a substrate tie under
+       the vss collector.
      - The array's DRC in ``signoff/caparray.toml`` (no violation).

@@ -23,3 +23,18 @@ The clocks testbench loaded every output pair with 20 transmission gates. In the
 | ff_hot | 220.9 ns | 66.6 ns |
 
 Both stay inside their windows (100 to 500 ns and 20 to 100 ns), but the lead keeps only 30 ns below its maximum at ss_cold, against 45 ns on the old load. The generator is unchanged, and with the planted fault applied the phases overlap by 35.5 ns at tt.
+
+## Lead at the hot slow crossing
+
+On the filter's own load the crossings gave a lead of 94.5 ns at ss MOS, 3.0 V, 85 C with bcs passives (ss_hot_bcs), 5.5 ns inside the 100 ns maximum, where we hold every row 15% inside its limit. The weak output inverters of the main phases carry the heavier load, so their edges stretch most where the devices are slowest. The lead capacitors went from 0.4 pF to 0.19 pF (11.3 um square), which takes about 20 ns off at every corner. The clocks testbench then gives the following leads (signoff sim at each corner).
+
+| Corner | Lead |
+|---|---|
+| tt | 48.8 to 49.0 ns |
+| ss_cold | 48.0 to 48.1 ns |
+| ff_hot | 48.6 to 48.8 ns |
+| ss_cold_bcs | 43.9 to 44.0 ns |
+| ss_hot_bcs | 67.8 to 68.0 ns |
+| ff_hot_wcs | 52.7 to 52.9 ns |
+
+The gaps did not move.

@@ -29,3 +29,5 @@ Three changes, each measured with the model bench's block deck and the model at 
 With the final design the model bench gave 126.4 uVrms at tt (signoff sim of the model bench). The phase margins went up, to 84.2, 79.1 and 84.7 deg at ff_hot and 86.6, 83.3 and 87.1 deg at ss_cold (signoff sim of the stability bench). The loop's unity-gain frequency fell to 55 to 161 kHz, which still settles a 49 us phase to better than 1e-7. The plan's 200 to 400 kHz no longer holds. The MIM grows by 12 pF in each OTA (8 pF of Cc and the 4 pF filter) and by 25 pF of loads, 61 pF or about 41,000 um2 in all.
 
 The model then held no stray capacitance on its summing nodes. With the strays that each OTA's fixture shows (doc/notes/model-summing-node-strays.md) the estimate is 128.7 uVrms at tt and 148.3 uVrms at ff_hot (signoff sim of the model bench at each corner), about 1% under the limit at ff_hot. It is an estimate from .noise.
+
+The bias filter, the loads, the input pair and Cc were changed again to hold the noise 15% inside its limit at the hot crossings (ota-noise-margin.md). The output-stage noise above the crossover, not kT/(beta Cc), turned out to set the OTA's share, so Cc is no longer the main lever.
