@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work, and a second reading of the plan
 added one case (R7). A later review of the array floorplan and the simulation
 cost added R8 to R11, and a review of the model, its bench and the OTA's noise
-repair added R12 to R17. Each row gives the failing case, its severity, the fix
+repair added R12 to R17. A review of the margin at every operating point
+added M1 to M9. Each row gives the failing case, its severity, the fix
 and the test or run that covers it. Parts that are not built yet are named as
 such and stand in ``signoff/pending``.
 
@@ -207,6 +208,215 @@ such and stand in ``signoff/pending``.
        margin is needed.
      - The model bench's noise_ota_uvrms and each OTA's folded error in both
        phases at all three corners.
+
+Review of the margin at every operating point
+---------------------------------------------
+
+A review of the built design measured what kept it from holding margin across
+its own operating range. Its findings are M1 to M9 below. B12 to B16 are the
+findings R12 to R16 of the Design review of the plan, section "Review of the
+steps beyond the specification", renamed here because R12 to R17 above belong
+to the earlier review of the model. The crossings are those of the
+architecture's section "Margin at every operating point", and doc/crossings.md
+gives every figure of their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - serious
+     - At ss MOS, 3.0 V, 85 C with bcs passives (ss_hot_bcs) the noise
+       estimate was 151.4 uV with the schematic array, above the 150 uV
+       limit, and ff_hot was 1% inside it.
+     - A 10 Mohm rhigh bias filter, output loads of 20, 20 and 15 pF, a 40/10 um
+       input pair and 24 pF of Cc, with a fast-start bypass across the bias
+       filter (doc/notes/ota-noise-margin.md). The larger unit was not needed.
+     - Rows noise and margin_noise (at most 127.5 uV) in ``signoff run`` at the
+       three corners, and row noise (at most 127.5 uV) of
+       crossings/crossings.toml at the five crossings.
+   * - M2
+     - serious
+     - doc/crossings.md had been run on the OTA before its repair for sampled
+       noise and on the schematic array, and no run had looked at the
+       crossings since.
+     - crossings/crossings.toml runs the five crossings with every bench that
+       a locked row uses except the trim benches, the model bench included,
+       on the extracted array, with vdd_core beside each process. Its bars lie
+       15% inside each limit. The trim and trim_steps benches are left out,
+       because their rows are specified at 3.3 V and 27 C with mismatch
+       samples at typical.
+     - ``make crossings`` on the commit that lands, recorded in
+       doc/crossings.md.
+   * - M3
+     - serious
+     - Each sum and t track crossed every unit between its strap and its last
+       unit, so the summing nodes coupled 3.9 to 7.2 fF to switched bottom
+       plates and t1 to t3 coupled 11 to 17.5 fF to the integrators' outputs.
+     - Every column of a group holds one top-plate net, and the generator
+       refuses a column that mixes two (doc/notes/caparray-summing-node-coupling.md).
+     - Project row sum_coupling of signoff/caparray.toml (at most 2 fF, from
+       each of bin, b12, bd1, b21, b23, b32 and bd3 onto each summing node),
+       and ``tests/test_caparray_layout.py`` (one top net a column, centroids
+       within 0.3 pitch of the integrating capacitor's).
+   * - M4
+     - moderate
+     - The ratio row read Ck from the summing node's source alone, so the
+       coupling that joins Ck while t sits on the summing node was left out.
+       The review estimated the true errors at -0.18 to -0.22%. Read with t
+       and sum as one source, the old layout gave -0.024 to +0.052%, because
+       the summing node's coupling to the branch's own plate adds to the
+       branch as well.
+     - The ratio row reads every capacitor with t and sum as one source, as in
+       the transfer phase. The coupling of the summing nodes to the branches'
+       bottom plates, which charges in both phases, is held by row
+       sum_coupling instead.
+     - Row array_ratios of signoff/caparray.toml at its three corners, and
+       ``tests/test_post.py``.
+   * - M5
+     - serious
+     - All 138 tests passed with the kT/C factor 2 set to 1, the OTA variance
+       halved, the phases swapped, phase 1's loop used for both, the top-plate
+       stray dropped, the temperature fixed at 300 K, error_transfer's delay
+       sign flipped, a mismatch figure of 0.02 or the mismatch divided by the
+       area.
+     - Tests with known answers for NoiseSources.of, the kT/C total at 300 K
+       (77.3 uV, from Parseval over the model's own impulse response),
+       error_transfer against the model's simulation, the unit's mismatch
+       spread, and the temperature read. Femtofarad comparisons now set an
+       absolute tolerance of zero, because pytest's default of 1e-12 let
+       every such check pass.
+     - ``tests/test_model.py`` and ``tests/test_modelbench.py``. Each slip was
+       planted in a scratch copy of the project and pytest was run there. The
+       table below gives the result.
+   * - M6
+     - serious
+     - Island strays were bounded only from below. Under the damping-phase
+       fault fixture 3 read about 6 pF and the bench went on.
+     - island_strays fails outside 0 to 1 pF. The fixtures' run with the
+       whole-filter cshunt gets 10 fF more a unit of the island
+       (doc/notes/model-stray-bounds.md).
+     - ``tests/test_model.py`` and ``tests/test_modelbench.py`` (1.2 pF, 6 pF and
+       -5 fF fail, 281 fF passes), and the model bench at every corner.
+   * - M7
+     - moderate
+     - The clocks bench loaded each phase with 20 transmission gates. On the
+       filter's own load the lead is 69 to 70 ns and the gap 229 ns.
+     - The bench instantiates the ladder cell and the trim as the lowpass
+       connects them. At ss_hot_bcs the lead then read 94.5 ns, so the
+       generator's lead capacitors went from 0.4 to 0.19 pF
+       (doc/notes/clockgen-delay-sizing.md).
+     - Rows clock_gap and clock_lead at the three corners, and at the five
+       crossings with bars 15% inside their windows.
+   * - M8
+     - moderate
+     - On a fresh clone ``make response`` stopped for want of
+       build/caparray.gds, and ``make test`` needed packages that only
+       .ci/run installed.
+     - ``make response``, ``make model``, ``make test`` and ``make crossings``
+       check the tools, install requirements.txt into build/venv and draw the
+       array first. .ci/run installs make where it is missing and runs
+       ``make test``.
+     - ``env HOME= make response`` on a fresh clone printed the response
+       figures (gain_100 -0.0075 dB, atten_2k5 31.82 dB, on the design before
+       the OTA's repair for margin), and the clean-clone ``.ci/run`` that the
+       README names.
+   * - M9
+     - minor
+     - The pending list held own_rule_checks, which is not a part to build,
+       and design/ota.spice still said that Cc sets the OTA's sampled noise.
+     - own_rule_checks is gone from the list and its decision stands in the
+       table of repairs below. The OTA's comment now names the output stage's
+       noise above the crossover.
+     - Reading of signoff/pending and design/ota.spice.
+   * - B12
+     - serious
+     - The kit's standard cells are 0.13 um sg13_lv devices whose edges made
+       the whole-filter transients stop, and a divider toggles every clock
+       edge.
+     - Not built yet. The second cutoff stands in the pending list
+       (second_cutoff).
+     - The step that builds the second cutoff.
+   * - B13
+     - serious
+     - CI nears its 160 core-minutes once the second cutoff and the drawn OTA
+       add their runs.
+     - Each step records its measured cost before it lands. This step's runs
+       are in the README's cost table.
+     - The README's per-bench core-minutes from the clean-clone run, and CI's
+       total.
+   * - B14
+     - serious
+     - An asynchronous reset in divide-by-2 mode can cut a phase short.
+     - Not built yet (second_cutoff).
+     - The step that builds the second cutoff.
+   * - B15
+     - serious
+     - The noise margin needs the OTAs' noise power 41 to 44% lower, which no
+       single lever gives, and the plan's MIM budget was stale.
+     - The levers of M1 together. The OTAs' share fell from 123.8 uV to
+       81.4 uV at ss_hot_bcs (fixture deck and model alone). The MIM is now
+       about 126,000 um2 (Miller capacitors 48,200, output loads 36,600, the
+       array's 361 sites 31,400, bias filters 8,000, the clock generator's
+       delay capacitors 2,100).
+     - As M1.
+   * - B16
+     - moderate
+     - Every step that changes a circuit changes what the crossings measure.
+     - ``make crossings`` reruns the five crossings with vdd_core at 1.08 V
+       beside ss and 1.32 V beside ff.
+     - doc/crossings.md names the run of the commit that lands.
+
+Slips planted in the model's code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each slip below was applied to a scratch copy of the project, never to the
+product, and ``pytest`` was run on that copy. A tenth slip, the upper bound on
+the island strays dropped, was added to the nine of M5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 45 20
+
+   * - Slip
+     - Test that fails
+     - Result
+   * - kT/C charge of kT instead of 2kT
+     - test_ktc_charge_of_each_switched_group, test_ktc_total_at_300_k_by_parseval
+     - caught
+   * - OTA variance halved
+     - test_ota_error_of_each_phase_comes_from_its_own_loop
+     - caught
+   * - The two phases' OTA errors swapped
+     - test_ota_error_of_each_phase_comes_from_its_own_loop
+     - caught
+   * - Phase 1's closed loop used for both phases
+     - test_ota_error_of_each_phase_comes_from_its_own_loop
+     - caught
+   * - Top-plate stray left out of the kT/C charge
+     - test_ktc_charge_of_each_switched_group, test_ktc_total_at_300_k_by_parseval
+     - caught
+   * - Temperature fixed at 300 K in the bench
+     - test_bench_reads_the_temperature_before_simulating, test_bench_error_is_one_plain_line
+     - caught
+   * - Sign of the half-period delay in error_transfer flipped
+     - test_error_transfer_follows_the_simulated_tone
+     - caught
+   * - CMIM_MISMATCH of 0.02
+     - test_unit_mismatch_spread_is_the_kit_figure
+     - caught
+   * - Mismatch sigma divided by the area, not its square root
+     - test_unit_mismatch_spread_is_the_kit_figure
+     - caught
+   * - Upper bound on the island strays dropped
+     - test_stray_outside_its_bounds_fails, test_allowance_raises_the_upper_bound,
+       test_fixture_stray_of_6_pf_stops_the_bench
+     - caught
 
 Repairs after the first cut
 ---------------------------

@@ -17,7 +17,7 @@ The filter is an LDI leapfrog simulation of a doubly terminated LC ladder. Three
                  | phase 1 |<-C12--| phase 2 |<-C23--| phase 1 |  |
                  +---------+       +---------+       +---------+  |
                    ^   |                               ^   |      |
-                   |   +------------ Cx31 -------------+   |    5 pF (ADC)
+                   |   +------------ Cx31 -------------+   |  15 pF + 5 pF (ADC)
                    +---------------- Cx13 -----------------+
 ```
 
@@ -145,15 +145,15 @@ The table of electrical characteristics in doc/datasheet.md, from the same run:
 
     python3 tools/characteristics.py build/signoff/filter/spec/values.csv
 
-The shortest testbench of each block at the crossings of the supply and temperature ranges (ss and ff MOS at 3.0 V, and each with the opposite resistor and capacitor corner), outside CI, with the results in doc/crossings.md:
+Every testbench that a locked row uses, except the two trim benches, at the five crossings of the supply, temperature and passive ranges, outside CI, with the results in doc/crossings.md (JOBS sets how many runs share the cores, 2 by default):
 
-    make crossings
+    make crossings JOBS=2
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/filter.toml` runs every bench at the corners and mismatch samples that the locked rows name and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
 
-The kit's DRC deck, which the sign-off runs on every drawn block, checks LU.b (a substrate tie within 20 um of N+ active) and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. The project writes no script of its own for these rules, because it writes no check that the sign-off makes, and the item stands in the pending list (own_rule_checks) with that reason. The layout script draws wide-line spacing and any substrate ties correctly by construction.
+The kit's DRC deck, which the sign-off runs on every drawn block, checks LU.b (a substrate tie within 20 um of N+ active) and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. The project writes no script of its own for these rules, because it writes no check that the sign-off makes (doc/design_review.rst, Repairs after the first cut). The layout script draws wide-line spacing and any substrate ties correctly by construction.
 
 ## Layout of the project
 
@@ -163,7 +163,7 @@ The kit's DRC deck, which the sign-off runs on every drawn block, checks LU.b (a
 | benches/ | ngspice testbenches; include/filter_bench.inc holds the supply, agnd, clock and ADC load of the whole-filter benches |
 | haiku_ladder/ | Python: capacitor counts from the netlist, the ideal z-domain response, the z-domain model with its noise sources (model.py) and its bench (modelbench.py), the waveform reader, the DFT and Welch figures, the stability log check, the production trim search and the trim benches |
 | signoff/ | filter.toml, the locked filter.limits.toml, caparray.toml for the drawn array, and the pending list |
-| crossings/ | crossings.toml, the block testbenches at the crossings of the ranges (not run by CI) |
+| crossings/ | crossings.toml, the testbenches of the locked rows at the five crossings of the ranges, with bars 15% inside each limit (not run by CI) |
 | tools/ | the array's netlist generator, its layout script and its picture; the datasheet's table (characteristics.py) and plots (datasheet_plots.py) |
 | tests/ | pytest cases, cases/ with the project's own inputs, faults/ with the planted faults |
 | doc/ | datasheet.md with its plots, design_review.rst, crossings.md and notes/ on each design failure met |

@@ -16,7 +16,7 @@ Every capacitor is a whole number of one 132 fF unit (cap_cmim, 9.33 um square).
 
 The 230 units are drawn in three common-centroid groups with a ring of dummies (doc/caparray.png).
 
-Each integrator has a two-stage Miller OTA with an NMOS input pair of 10/5 um devices, 16 pF of Miller capacitance and a 39 kohm rppd nulling resistor. The OTA's bias mirror sees its reference through a 1 Mohm, 4 pF lowpass. The OTA outputs carry 10, 10 and 5 pF of cap_cmim, beside the ADC's 5 pF on the output. These three measures narrow the band of OTA noise that the switched capacitors sample (doc/notes/ota-sampled-noise.md). A beta-multiplier reference with a start-up circuit biases the OTAs, a cross-coupled NOR generator makes the two phases and their early copies from the clock, and every switch is a CMOS transmission gate. The top-plate switches open on the early phases.
+Each integrator has a two-stage Miller OTA with an NMOS input pair of 40/10 um devices, 24 pF of Miller capacitance and a 39 kohm rppd nulling resistor. The OTA's bias mirror sees its reference through a 10 Mohm rhigh, 4 pF lowpass, which a fast-start bypass shorts after power-up until the filter's node is near its final voltage. The OTA outputs carry 20, 20 and 15 pF of cap_cmim, beside the ADC's 5 pF on the output. These measures narrow the band of OTA noise that the switched capacitors sample and hold the noise 15% inside its limit at every crossing of the ranges (doc/notes/ota-noise-margin.md). A beta-multiplier reference with a start-up circuit biases the OTAs, a cross-coupled NOR generator makes the two phases and their early copies from the clock, and every switch is a CMOS transmission gate. The top-plate switches open on the early phases.
 
 A 5-bit capacitive trim injects charge at integrator 3's summing node once a period. Its bits are pins, and a production test picks the code from one measurement of the output offset at code 0.
 
