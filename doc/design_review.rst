@@ -298,11 +298,15 @@ gives every figure of their run.
      - serious
      - Island strays were bounded only from below. Under the damping-phase
        fault fixture 3 read about 6 pF and the bench went on.
-     - island_strays fails outside 0 to 1 pF. The fixtures' run with the
-       whole-filter cshunt gets 10 fF more a unit of the island
+     - The model bench prints how far the worst stray lies outside 0 to 1 pF
+       (stray_excess_ff), and the project's row model_strays holds it at 0. The
+       fixtures' run with the whole-filter cshunt gets 10 fF more a unit of the
+       island. The bench goes on past such a stray, so that the planted
+       damping-phase fault still fails model_agreement by its value
        (doc/notes/model-stray-bounds.md).
-     - ``tests/test_model.py`` and ``tests/test_modelbench.py`` (1.2 pF, 6 pF and
-       -5 fF fail, 281 fF passes), and the model bench at every corner.
+     - Row model_strays at the three corners, and ``tests/test_model.py`` and
+       ``tests/test_modelbench.py`` (1.2 pF, 6 pF and -5 fF fail, 281 fF
+       passes).
    * - M7
      - moderate
      - The clocks bench loaded each phase with 20 transmission gates. On the
@@ -413,9 +417,10 @@ the island strays dropped, was added to the nine of M5.
    * - Mismatch sigma divided by the area, not its square root
      - test_unit_mismatch_spread_is_the_kit_figure
      - caught
-   * - Upper bound on the island strays dropped
-     - test_stray_outside_its_bounds_fails, test_allowance_raises_the_upper_bound,
-       test_fixture_stray_of_6_pf_stops_the_bench
+   * - Upper bound on the island strays dropped (in stray_excess, which the
+       bounded read and the bench's figure share)
+     - test_stray_outside_its_bounds_fails, test_stray_excess_outside_the_bounds,
+       test_fixture_stray_of_6_pf_fails_the_stray_row and four more
      - caught
 
 Repairs after the first cut

@@ -198,24 +198,35 @@ def capacitances(counts, unit_farads, draw=None, unit_area_um2=None):
             for name, count in counts.items()}
 
 
-def island_strays(capacitors, plateaus, allowance=None):
+def island_strays(capacitors, plateaus, allowance=None, bounded=True):
     """{(integrator, phase): stray farads} from each OTA's closed-loop gain in its island.
 
     With the OTA's input driven and its output fed back through the feedback
     capacitors F, the flat closed-loop gain is (sum of the island + P)/F. Each
     stray must lie from 0 to STRAY_LIMIT, plus the island's allowance for what a
-    bench adds on purpose.
+    bench adds on purpose. Unbounded, the strays are returned as read, for a
+    bench that reports their excess as a figure.
     """
     strays = {}
     for key, (island, feedback) in ISLANDS.items():
         total = sum(capacitors[name] for name in island)
         stray = plateaus[key] * sum(capacitors[name] for name in feedback) - total
-        limit = STRAY_LIMIT + (0.0 if allowance is None else allowance[key])
-        if not 0.0 <= stray <= limit:
+        excess = stray_excess({key: stray}, allowance)
+        if bounded and excess > 0.0:
+            limit = STRAY_LIMIT + (0.0 if allowance is None else allowance[key])
             raise ModelError(f"integrator {key[0]} in phase {key[1]}: closed-loop gain {plateaus[key]:.5g} "
                              f"gives a stray of {stray * 1e15:.0f} fF, outside 0 to {limit * 1e15:.0f} fF")
         strays[key] = stray
     return strays
+
+
+def stray_excess(strays, allowance=None):
+    """Farads by which the worst stray lies outside 0 to STRAY_LIMIT plus its allowance, or 0."""
+    excess = 0.0
+    for key, stray in strays.items():
+        limit = STRAY_LIMIT + (0.0 if allowance is None else allowance[key])
+        excess = max(excess, -stray, stray - limit)
+    return excess
 
 
 def ripple_db(gains_db):

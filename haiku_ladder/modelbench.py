@@ -399,13 +399,17 @@ def main(argv=None):
     # MODEL AT THIS CORNER
     otas, gains, offsets, unit_farads, closed_plateaus = block_parameters(run_dir, blocks_log)
     capacitors = model.capacitances(counts, unit_farads)
-    strays = model.island_strays(capacitors, closed_plateaus)
+    # A stray outside its bounds fails the row model_strays, and the bench goes on, so
+    # that a fixture gone wrong still shows in the agreement rows too.
+    strays = model.island_strays(capacitors, closed_plateaus, bounded=False)
     ladder = model.Ladder(capacitors, gains, strays)
 
     # The whole-filter transient puts its shunt on every node, the inner node of each
     # cap_cmim too, so the probes are compared with the model of that circuit.
-    shunt_strays = model.island_strays(capacitors, plateaus(loop_tables(run_dir, "shunt")),
-                                       shunt_allowance(counts, shunt))
+    allowance = shunt_allowance(counts, shunt)
+    shunt_strays = model.island_strays(capacitors, plateaus(loop_tables(run_dir, "shunt")), allowance,
+                                       bounded=False)
+    excess = max(model.stray_excess(strays), model.stray_excess(shunt_strays, allowance))
     probed = model.Ladder(capacitors, gains, shunt_strays)
     model_gain = float(ladder.gain_db([TONE_HZ])[0])
     samples = output_samples(run_dir)
@@ -442,6 +446,7 @@ def main(argv=None):
         print(f"ota{number}_probe_model_db = {model_probe_gains[number]:.4f}")
         print(f"ota{number}_probe_transistor_db = {probe_gains[number]:.4f}")
     print(f"unit_ff = {unit_farads * 1e15:.3f}")
+    print(f"stray_excess_ff = {excess * 1e15:.1f}")
     print(f"model_gain_1k_db = {model_gain:.4f}")
     print(f"transistor_gain_1k_db = {transistor_gain:.4f}")
     print(f"gain_1k_delta_db = {model_gain - transistor_gain:.4f}")

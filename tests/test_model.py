@@ -258,6 +258,18 @@ def test_stray_outside_its_bounds_fails(counts, stray):
         model.island_strays(capacitors, plateaus_of(capacitors, STRAYS | {(3, 1): stray}))
 
 
+@pytest.mark.parametrize("stray, excess", [(281e-15, 0.0), (1.2e-12, 0.2e-12), (-5e-15, 5e-15)])
+def test_stray_excess_outside_the_bounds(stray, excess):
+    strays = dict.fromkeys(model.ISLANDS, 250e-15) | {(3, 1): stray}
+    assert model.stray_excess(strays) == pytest.approx(excess, rel=1e-9, abs=0)
+
+
+def test_stray_excess_with_an_allowance():
+    strays = dict.fromkeys(model.ISLANDS, 250e-15) | {(2, 2): 1146e-15}
+    assert model.stray_excess(strays) == pytest.approx(146e-15, rel=1e-9, abs=0)
+    assert model.stray_excess(strays, dict.fromkeys(model.ISLANDS, 830e-15)) == 0.0
+
+
 def test_allowance_raises_the_upper_bound(counts):
     capacitors = model.capacitances(counts, UNIT)
     plateaus = plateaus_of(capacitors, STRAYS | {(2, 2): 1146e-15})

@@ -271,8 +271,15 @@ def test_fixture_stray_of_the_present_design_passes(loops_with_stray):
     assert model.island_strays(capacitors, plateaus)[3, 1] == pytest.approx(281e-15, rel=1e-4, abs=0)
 
 
-def test_fixture_stray_of_6_pf_stops_the_bench(loops_with_stray):
+def test_fixture_stray_of_6_pf_stops_the_bounded_read(loops_with_stray):
     # integrator 3's damping capacitor switched in the wrong phase reads about 6 pF here
     capacitors, plateaus = loops_with_stray(6e-12)
     with pytest.raises(model.ModelError, match="integrator 3 in phase 1"):
         model.island_strays(capacitors, plateaus)
+
+
+def test_fixture_stray_of_6_pf_fails_the_stray_row(loops_with_stray):
+    capacitors, plateaus = loops_with_stray(6e-12)
+    strays = model.island_strays(capacitors, plateaus, bounded=False)
+    assert strays[3, 1] == pytest.approx(6e-12, rel=1e-4, abs=0)
+    assert model.stray_excess(strays) == pytest.approx(5e-12, rel=1e-3, abs=0)

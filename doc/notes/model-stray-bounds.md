@@ -16,3 +16,7 @@ Two more problems were found while adding the upper bound.
 - Every comparison of such small figures in the model's tests now sets abs=0.
 
 At tt (signoff sim of the model bench) the strays read 212 to 281 fF and the shunt strays 489 to 1146 fF, all inside their bounds. Its rows read: noise 128.66 uV, model agreement -0.0124 dB, ripple 0.3894 dB, error gain agreement 0.1436 dB.
+
+## The bound as a row
+
+The first clean-clone CI run with the bound (commit dbaaffa) failed the sign-off on its planted faults. With the damping-phase fault applied, the model bench stopped on integrator 3's stray at every corner, so model_agreement had no value, and the sign-off counts a row without a value as not caught. The bench now reads the strays without stopping, prints stray_excess_ff, the farads by which the worst stray of either run lies outside its bounds, and the project's row model_strays holds that figure at 0. A stray outside its bounds thus still fails the sign-off, and the fault fails model_agreement by its value as before. island_strays keeps its bounded read for every other caller.
