@@ -25,52 +25,52 @@ Each integrator is an OTA with its integrating capacitor and bottom-plate switch
 
 ## Results
 
-The figures come from `signoff run` inside `.ci/run` on a clean clone of commit b43b3ac (2026-12-25, 8 cores, empty HOME), where both configurations ended in SIGNOFF PASS. The capacitor array is drawn and every whole-filter and stability figure simulates its extracted netlist (Magic, capacitance only). The transistor blocks (ota, tgate, clockgen, bias, trim) are not drawn, so they are simulated from their schematics with 10 fF of wiring on every node of the whole-filter benches, and signoff marks each row "met on the schematic". The model's rows are computed by the z-domain model from block simulations of the same corner. Each row gives the worst value at each corner that it names; doc/datasheet.md gives every corner and sample of every row from the same run. Rows that are not met stand in `signoff/pending`; after this run none does.
+The figures come from `signoff run` inside `.ci/run` on a clean clone of commit 582f9a5 (2026-12-25, 8 cores, empty HOME), where both configurations ended in SIGNOFF PASS. The capacitor array is drawn and every whole-filter and stability figure simulates its extracted netlist (Magic, capacitance only). The transistor blocks (ota, tgate, clockgen, bias, trim) are not drawn, so they are simulated from their schematics with 10 fF of wiring on every node of the whole-filter benches, and signoff marks each row "met on the schematic". The model's rows are computed by the z-domain model from block simulations of the same corner. Each row gives the worst value at each corner that it names; doc/datasheet.md gives every corner and sample of every row from the same run. Rows that are not met stand in `signoff/pending`; after this run none does, and the list holds only the second cutoff, a part not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| passband_tt, gain at 100 Hz | within 0.5 dB | -0.008 dB | | | met |
-| gain_1k, against the ideal response of the counts | within 0.5 dB | 0.012 dB | 0.017 dB | 0.007 dB | met, extracted array |
-| atten_2k5 | at least 25 dB | 31.82 dB | 31.73 dB | 31.89 dB | met |
-| atten_3k5 | at least 25 dB | 38.10 dB | 38.13 dB | 38.07 dB | met |
-| atten_4k5 | at least 25 dB | 33.96 dB | 33.95 dB | 33.96 dB | met |
-| thd, 1 Vpp at 200 Hz | at most -60 dB | | -97.6 dB | -97.1 dB | met |
-| offset_trimmed, 10 samples | within 3 mV | -0.63 to 0.80 mV | | | met |
-| offset_untrimmed, 10 samples | reported | -10.06 to 7.98 mV | | | reported |
-| noise to 5 kHz, the model's estimate from .noise | at most 150 uV | 128.66 uV | 109.03 uV | 148.28 uV | met, 1% inside at ff_hot |
-| pm_ota1 | at least 55 deg | 85.3 deg | 86.6 deg | 84.2 deg | met |
-| pm_ota2 | at least 55 deg | 81.1 deg | 83.3 deg | 79.1 deg | met |
-| pm_ota3 | at least 55 deg | 85.8 deg | 87.1 deg | 84.7 deg | met |
+| passband_tt, gain at 100 Hz | within 0.5 dB | -0.007 dB | | | met |
+| gain_1k, against the ideal response of the counts | within 0.5 dB | 0.026 dB | 0.031 dB | 0.021 dB | met, extracted array |
+| atten_2k5 | at least 25 dB | 31.65 dB | 31.54 dB | 31.75 dB | met |
+| atten_3k5 | at least 25 dB | 38.01 dB | 38.01 dB | 37.98 dB | met |
+| atten_4k5 | at least 25 dB | 33.85 dB | 33.83 dB | 33.86 dB | met |
+| thd, 1 Vpp at 200 Hz | at most -60 dB | | -96.7 dB | -97.8 dB | met |
+| offset_trimmed, 10 samples | within 3 mV | -0.71 to 0.71 mV | | | met |
+| offset_untrimmed, 10 samples | reported | -4.48 to 2.11 mV | | | reported |
+| noise to 5 kHz, the model's estimate from .noise | at most 150 uV | 102.51 uV | 86.26 uV | 120.00 uV | met, 20% inside at ff_hot |
+| pm_ota1 | at least 55 deg | 83.6 deg | 85.5 deg | 81.7 deg | met |
+| pm_ota2 | at least 55 deg | 79.1 deg | 81.6 deg | 77.0 deg | met |
+| pm_ota3 | at least 55 deg | 84.2 deg | 85.7 deg | 82.5 deg | met |
 | startup_current | at least 0.5 uA | 1.00 uA | 0.75 uA | 1.33 uA | met |
-| startup_time | at most 100 us | 0.29 us | 0.32 us | 0.20 us | met |
-| power | at most 0.5 mW | 0.101 mW | | | met |
-| model_agreement, model minus transistors at 1 kHz | within 0.3 dB | -0.012 dB | -0.017 dB | -0.008 dB | met |
+| startup_time | at most 100 us | 0.28 us | 0.32 us | 0.20 us | met |
+| power | at most 0.5 mW | 0.112 mW | | | met |
+| model_agreement, model minus transistors at 1 kHz | within 0.3 dB | -0.027 dB | -0.032 dB | -0.023 dB | met |
 | ripple (stretch), model, worst of 200 mismatch draws | at most 0.5 dB | 0.389 dB | 0.389 dB | 0.389 dB | met (draw 181) |
-| ota_operating_point (project) | within 50 mV of agnd | -0.005 mV | -0.006 mV | -0.004 mV | met |
+| ota_operating_point (project) | within 50 mV of agnd | -0.002 mV | -0.003 mV | -0.002 mV | met |
 | stability_true_op (project) | 1 in both phases | 1 | 1 | 1 | met |
-| trim_steps (project) | within 2 mV | -0.017 to 0 mV | | | met |
-| clock_gap (project) | 100 to 500 ns | 225 ns | 227 ns | 217 ns | met |
-| noise_estimate_agreement (project), Welch against analytic | within 5% | -0.05% | -0.06% | -0.04% | met |
-| error_gain_agreement (project), tone at each OTA's input, worst OTA | within 0.5 dB | 0.144 dB | 0.145 dB | 0.157 dB | met |
-| clock_lead (project) | 20 to 100 ns | 53 ns | 55 ns | 49 ns | met |
+| model_strays (project), fixture strays outside 0 to 1 pF | 0 fF | 0 fF | 0 fF | 0 fF | met |
+| trim_steps (project) | within 2 mV | -0.050 to 0.016 mV | | | met |
+| clock_gap (project) | 100 to 500 ns | 229 ns | 230 ns | 221 ns | met |
+| noise_estimate_agreement (project), Welch against analytic | within 5% | 0.02% | 0.01% | 0.01% | met |
+| error_gain_agreement (project), tone at each OTA's input, worst OTA | within 0.5 dB | 0.085 dB | 0.092 dB | 0.093 dB | met |
+| clock_lead (project) | 20 to 100 ns | 49 ns | 48 ns | 49 ns | met |
 
-The phase margin is the worse of the two phases. The noise row is an estimate: ngspice has no periodic noise analysis and its devices are silent in a transient, so the model bench takes each OTA's input noise density from .noise at the corner, folds it over the OTA's closed-loop bandwidth in both phases, and adds the kT/C of every switched capacitor (design review, R1). The ripple row takes the same seeded draws of the kit's per-unit mismatch of cap_cmim at every corner; the corner's OTA gains and summing-node strays move it by less than the 0.0001 dB that it prints, so its worst draw is the same at all three. With the clock low at the operating point the clock generator has one DC state, phase 1 low and phase 2 high; the clocks testbench names it in a .nodeset, so Newton converges without stepping or ngspice's transient fallback (doc/notes/clocks-operating-point.md), and start_error_v checks that every phase starts at its rail.
+The margin rows (project) hold the same figures to tighter bars and all passed: noise at most 127.5 uV, each phase margin at least 65 deg, each attenuation at least 30 dB, THD at most -90 dB (ss_cold and ff_hot) and power at most 0.2 mW (tt). The phase margin is the worse of the two phases. The noise row is an estimate: ngspice has no periodic noise analysis and its devices are silent in a transient, so the model bench takes each OTA's input noise density from .noise at the corner, folds it over the OTA's closed-loop bandwidth in both phases, and adds the kT/C of every switched capacitor (design review, R1). The ripple row takes the same seeded draws of the kit's per-unit mismatch of cap_cmim at every corner; the corner's OTA gains and summing-node strays move it by less than the 0.0001 dB that it prints, so its worst draw is the same at all three. With the clock low at the operating point the clock generator has one DC state, phase 1 low and phase 2 high; the clocks testbench names it in a .nodeset, so Newton converges without stepping or ngspice's transient fallback (doc/notes/clocks-operating-point.md), and start_error_v checks that every phase starts at its rail. The clocks testbench loads the generator with the ladder cell and the trim, as in the filter.
 
-doc/crossings.md holds the block testbenches at the crossings of the ranges. They were run on the OTA before its repair for sampled noise (doc/notes/ota-sampled-noise.md) and on the clocks testbench before its .nodeset, and have not been rerun since, so their OTA figures describe the earlier OTA.
+The design holds every row 15% inside its limit (5 dB for the attenuations, 10 deg for the phase margins, -90 dB for THD and 0.2 mW for power) at the three corners, where the margin rows gate it, and at the five crossings of the architecture's section "Margin at every operating point". doc/crossings.md holds the crossings' run on commit 2d59e11, whose circuit is the one of this run, and there every row met its bar (SIGNOFF PASS). The nearest approaches there are the THD at ss MOS, 3.0 V, -40 C with bcs passives, -90.7 dB, a second harmonic at -92.1 dBc whose cause is not found yet (doc/notes/ota-noise-margin.md), and the noise at ss MOS, 3.0 V, 85 C with bcs passives, 120.6 uV.
 
 ### Capacitor array
 
-The array (design/caparray.spice, 230 units of 132 fF in three common-centroid groups with a ring of dummies) is drawn by tools/caparray_layout.py into build/caparray.gds, which `make layout` builds and no commit holds. doc/caparray.png shows it, rendered by tools/caparray_plot.py. signoff/caparray.toml judges it alone, and in the same run it passed (SIGNOFF PASS):
+The array (design/caparray.spice, 230 units of 132 fF in three common-centroid groups with a ring of dummies) is drawn by tools/caparray_layout.py into build/caparray.gds, which `make layout` builds and no commit holds. Every column of a group carries one top-plate net, so no summing-node or top-plate track crosses a unit of another net (doc/notes/caparray-summing-node-coupling.md). doc/caparray.png shows it, rendered by tools/caparray_plot.py. signoff/caparray.toml judges it alone, and in the same run it passed (SIGNOFF PASS):
 
 | Check | Result |
 |---|---|
 | DRC, the kit's deck | no violation |
 | LVS | matched, 230 devices and 17 ports |
-| Size | 54,879 um2 (396 um by 139 um) |
-| Extracted wiring capacitance | 2,874 fF |
-| array_ratios (project), each branch capacitor against its integrating capacitor | +0.155% worst (ff_hot), within 0.5% |
-
-The summing nodes couple 4 to 7 fF to switched bottom plates, more than the plan's estimate, and the whole-filter rows above include that coupling (doc/notes/caparray-layout.md).
+| Size | 55,987 um2 (370.5 um by 151.1 um) |
+| Extracted wiring capacitance | 1,948 fF |
+| array_ratios (project), each branch capacitor against its integrating capacitor, t and sum read as one source | +0.041% worst (ff_hot), within 0.5% |
+| sum_coupling (project), each switched bottom plate onto each summing node | 0.196 fF worst (sum2 to b21), at most 2 fF |
 
 ### The model
 
@@ -78,27 +78,29 @@ haiku_ladder/model.py is the ladder's charge balance with each capacitor's count
 
 ## Simulation cost
 
-Every bench runs its simulations one after another, and signoff runs one run folder a worker. The times below are from the same clean-clone run, each the span from the first to the last file written in a run folder. Each ngspice run is one thread, so a run's span is its core time, or a little more where it waited for a core; the sum of the table is 105 core-minutes against the 99 of the whole run.
+Every bench runs its simulations one after another, and signoff runs one run folder a worker. The times below are from the same clean-clone run, each the span from the first to the last file written in a run folder. Each ngspice run is one thread, so a run's span is its core time, or a little more where it waited for a core; the sum of the table is 96 core-minutes against the 81 of the whole run.
 
 | Bench | Runs | Simulated ms each | Time of one run | Core-minutes |
 |---|---|---|---|---|
-| response | 3 | 14 | 5.9 min (tt), 7.1 min (ss_cold), 5.5 min (ff_hot) | 18.5 |
-| thd | 2 | 14 | 7.5 min (ss_cold), 5.6 min (ff_hot) | 13.0 |
-| power | 1 | 5 | 2.1 min | 2.1 |
-| trim | 10 | 8 (4 + 1 at code 0, 2 + 1 at the chosen code) | 3.4 to 3.8 min | 35.4 |
-| trim_steps | 1 | 23 (4 + 1, then 2 + 1 for each of six codes) | 10.0 min | 10.0 |
-| model | 3 | 5, after the block and closed-loop decks | 2.5 min (tt), 3.4 min (ss_cold), 2.3 min (ff_hot) | 8.2 |
-| stability | 3 | | 6 to 10 s | 0.4 |
+| response | 3 | 14 | 5.6 min (tt), 7.0 min (ss_cold), 5.0 min (ff_hot) | 17.5 |
+| thd | 2 | 14 | 7.1 min (ss_cold), 5.2 min (ff_hot) | 12.2 |
+| power | 1 | 5 | 1.8 min | 1.8 |
+| trim | 10 | 8 (4 + 1 at code 0, 2 + 1 at the chosen code) | 2.9 to 3.3 min | 31.5 |
+| trim_steps | 1 | 23 (4 + 1, then 2 + 1 for each of six codes) | 9.3 min | 9.3 |
+| model | 3 | 5, after the block and closed-loop decks | 2.5 min (tt), 3.0 min (ss_cold), 2.1 min (ff_hot) | 7.5 |
+| stability | 3 | | 7 to 10 s | 0.4 |
 | startup | 3 | | 2 to 3 s | 0.1 |
-| clocks | 3 | 0.2 | 8 to 10 s | 0.4 |
-| planted faults of the filter | 7 | | damping_phase 2.5 to 6.3 min a corner (14.6 in all), the other six 2.2 min in all | 16.8 |
-| array: DRC, LVS, extraction, ratios and its layout fault | 1 | | 12 s (the step times in its log) | 0.2 |
+| clocks | 3 | 0.2 | 7 to 9 s | 0.4 |
+| planted faults of the filter | 7 | | damping_phase 12.3 min over its three corners, the other six 2.9 min in all | 15.2 |
+| array: DRC, LVS, extraction, ratios, coupling and its layout fault | 1 | | 11 s (the step times in its log) | 0.2 |
 
-The whole `.ci/run` used 99 core-minutes (5,916 s of user and system time) of the 160 that CI may use, and took 27.7 min on 8 cores. At ss_cold and ff_hot the damping_phase fault's model runs took longer than the model bench's own runs (6.3 and 5.8 min against 3.4 and 2.3). One simulated ms of the whole filter costs 24 to 32 core-seconds with the extracted array (24 for the ff_hot response, 32 for the ss_cold distortion run), against 64 to 116 on the first cut. The levers were each checked against the tt response (doc/notes/filter-transient-nan.md):
+The whole `.ci/run` used 81 core-minutes (4,883 s of user and system time, from /usr/bin/time) of the 160 that CI may use, and took 25.2 min on 8 cores. The damping_phase fault runs the model bench's whole-filter transient at each corner, because a stray outside its bounds now fails the row model_strays and the bench goes on (doc/notes/model-stray-bounds.md). One simulated ms of the whole filter costs 21 to 30 core-seconds with the extracted array (21 for the ff_hot response, 30 for the ss_cold distortion run), against 64 to 116 on the first cut. The levers were each checked against the tt response (doc/notes/filter-transient-nan.md):
 - 10 um logic devices in the clock generator and the trim, whose slow edges let the transient run at reltol 1e-3 without stops, at 0.4 times the time points of 1e-4;
 - multi-finger OTA devices in place of parallel copies (12% less time);
 - the power average over one input period after 4 ms of settling;
 - the trim codes continued in one transient after the first 4 ms.
+
+The crossings (`make crossings`, outside CI) used 73 core-minutes in their run on commit 2d59e11 (doc/crossings.md).
 
 ## Planted faults
 
@@ -106,13 +108,13 @@ Each fault is a patch in tests/faults that `signoff run` applies to a copy of th
 
 | Fault | Must fail | Last run |
 |---|---|---|
-| Miller capacitor returned to vss, one run for each OTA | pm_ota1, pm_ota2, pm_ota3 | caught: 31.3 to 46.3, 36.4 to 43.5 and 33.9 to 45.1 deg over the corners and phases |
-| Start-up device's gate tied to vss, one run for each row | startup_current, startup_time | caught: 3.4e-7 to 4.6e-5 uA, 300 to 1199 us |
-| NOR cross-coupling taken before the delay chains | clock_gap | caught: -42.7 to -5.6 ns |
-| Integrator 3's damping capacitor on the phase-2 switches | model_agreement | caught: -13.27 to -11.46 dB over the three corners |
+| Miller capacitor returned to vss, one run for each OTA | pm_ota1, pm_ota2, pm_ota3 | caught: 34.6 to 48.7, 38.4 to 47.3 and 37.0 to 47.2 deg over the corners and phases |
+| Start-up device's gate tied to vss, one run for each row | startup_current, startup_time | caught: 3.4e-7 to 4.6e-5 uA, 301 to 1199 us |
+| NOR cross-coupling taken before the delay chains | clock_gap | caught: -31.3 to -0.1 ns |
+| Integrator 3's damping capacitor on the phase-2 switches | model_agreement | caught: -13.85 to -12.31 dB over the three corners |
 | One unit of C32 drawn on the nets of C23 by the layout script | the array's LVS | caught: C23 is 1,393 um2 of MIM in the layout against 1,306 in the schematic, C32 2,089 against 2,176 |
 
-The review of the plan estimated that the damping fault moves the gain at 1 kHz by about 2.3 dB. With the wrong phase the damping charge returns with the wrong sign, so integrator 3 is undamped rather than damped half a period late, and the transistors' gain at 1 kHz rises 11 to 13 dB above the model's.
+The review of the plan estimated that the damping fault moves the gain at 1 kHz by about 2.3 dB. With the wrong phase the damping charge returns with the wrong sign, so integrator 3 is undamped rather than damped half a period late, and the transistors' gain at 1 kHz rises 12 to 14 dB above the model's. The same fault also fails model_strays: a single run of the model bench at tt with the patch applied read 6,305 fF of excess over the strays' bounds.
 
 ## Commands
 
@@ -139,7 +141,7 @@ The tests, as CI runs them (pytest, then `signoff run` on every configuration in
 
 The datasheet's plots, from a finished `signoff run signoff/filter.toml`, each carrying the name of that run:
 
-    make plots RUN="clean-clone CI run of b43b3ac"
+    make plots RUN="clean-clone CI run of 582f9a5"
 
 The table of electrical characteristics in doc/datasheet.md, from the same run:
 

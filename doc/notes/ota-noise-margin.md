@@ -42,3 +42,19 @@ The first crossings run of this design gave a THD of -81.3 dB at ff MOS, 3.6 V, 
 The 10 Mohm, 4 pF filter charges the mirror's gates with only about 80 nA after power-up, so for about 150 us the output sink carries almost no current. The OTA outputs sat near vdd meanwhile, and the integrators started the window's 4 ms of settling about 1 V from their steady state, against about 70 mV with the 1 Mohm filter. The slowest poles take that error down by about 0.12 a ms, which leaves 0.3 mV at the window. A short run of the first ms with the filter at 1 Mohm rhigh and 4 pF put the output back on the old design's path within 40 us, and 3.3 Mohm with 6 pF or 2.5 Mohm with 8 pF (the same noise as 10 Mohm and 4 pF within 1 uV) both took 80 us.
 
 A fast-start bypass now shorts the filter's resistor while its node is low. A sensing device of four times the diode's size (xsn) sees the filter's node, and a weak PMOS pulls its drain (sense) high while it is off, which turns on an NMOS (xbp) across the resistor. Once the node is near its final voltage, sense falls to 12 to 26 mV and the bypass is held off by 0.59 to 0.79 V, at the three corners and the five crossings (an operating-point check of one OTA with the bias block). The first ms of the THD testbench at ff_hot_wcs then follows the 1 Mohm filter's path within 10 mV, and the noise estimate did not move (120.05 uV at ss_hot_bcs, with the fixture deck and model alone).
+
+## Second harmonic at the cold slow crossing
+
+With this design the THD at ss MOS, 3.0 V, -40 C with bcs passives (ss_cold_bcs) is -90.7 dB in the crossings' run, 0.7 dB inside the -90 dB bar, where the design before this repair gave -95.3 dB (the same testbench at that crossing). It is a true second harmonic at -92.1 dBc, and reltol 1e-4 gave the same figure (-90.96 dB). Each change was undone on its own in a run of the THD testbench at that crossing, and none brought the harmonic back down:
+
+| Undone | THD |
+|---|---|
+| the input pair at 20/10 um | -91.25 dB |
+| Cc at 16 pF | -91.66 dB |
+| the output loads at 10, 10 and 5 pF | -90.26 dB |
+| the input pair, Cc and the loads together | -90.98 dB |
+| the bias filter at 1 Mohm rppd | -90.57 dB |
+| the array of the design before this repair | -90.26 dB |
+| the fast-start bypass and the clock generator's change (the crossings' first run) | -90.24 dB |
+
+The cause is not found yet. The row keeps 30.7 dB of margin to the specification's -60 dB, and at the locked corners the THD is -96.7 dB (ss_cold) and -97.8 dB (ff_hot) in the clean-clone CI run of 582f9a5.
