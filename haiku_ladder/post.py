@@ -67,45 +67,37 @@ def operating_point_flags(log_text, phases=PHASES):
     return flags
 
 
-def measured_capacitances(log_text):
-    """{capacitor: farads} from the array bench's 'capacitance NAME VALUE' lines, each exactly once."""
+def tagged_values(log_text, tag, keys):
+    """{key: value} from the log's 'TAG WORD... VALUE' lines, one for each key (a tuple of words), each exactly once."""
+    width = len(keys[0])
     values = {}
     for line in log_text.splitlines():
         words = line.split()
-        if not words or words[0] != "capacitance":
+        if not words or words[0] != tag:
             continue
-        if len(words) != 3 or words[1] not in netlist.CAPACITORS or words[1] in values:
+        key = tuple(words[1:1 + width])
+        if len(words) != width + 2 or key not in keys or key in values:
             raise LogError(f"cannot read '{line.strip()}'")
         try:
-            values[words[1]] = float(words[2])
+            values[key] = float(words[-1])
         except ValueError:
             raise LogError(f"cannot read '{line.strip()}'") from None
-    missing = [name for name in netlist.CAPACITORS if name not in values]
+    missing = [" to ".join(key) for key in keys if key not in values]
     if missing:
-        raise LogError(f"the log holds no capacitance of {', '.join(missing)}")
+        raise LogError(f"the log holds no {tag} of {', '.join(missing)}")
     return values
+
+
+def measured_capacitances(log_text):
+    """{capacitor: farads} from the array bench's 'capacitance NAME VALUE' lines, each exactly once."""
+    values = tagged_values(log_text, "capacitance", [(name,) for name in netlist.CAPACITORS])
+    return {name: value for (name,), value in values.items()}
 
 
 def measured_couplings(log_text):
     """{(summing node, bottom plate): farads} from the 'coupling SUM PLATE VALUE' lines, each pair exactly once."""
-    values = {}
-    for line in log_text.splitlines():
-        words = line.split()
-        if not words or words[0] != "coupling":
-            continue
-        pair = tuple(words[1:3])
-        if (len(words) != 4 or pair[0] not in netlist.SUMMING_NODES or pair[1] not in netlist.SWITCHED_PLATES
-                or pair in values):
-            raise LogError(f"cannot read '{line.strip()}'")
-        try:
-            values[pair] = float(words[3])
-        except ValueError:
-            raise LogError(f"cannot read '{line.strip()}'") from None
-    missing = [f"{node} to {plate}" for node in netlist.SUMMING_NODES for plate in netlist.SWITCHED_PLATES
-               if (node, plate) not in values]
-    if missing:
-        raise LogError(f"the log holds no coupling of {', '.join(missing)}")
-    return values
+    return tagged_values(log_text, "coupling",
+                         [(node, plate) for node in netlist.SUMMING_NODES for plate in netlist.SWITCHED_PLATES])
 
 
 def ratio_errors(capacitances, counts):
