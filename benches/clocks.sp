@@ -34,7 +34,7 @@ xdut vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
 * The ladder cell and the trim take the phases as in the filter, the trim at
 * code 0 as in the whole-filter benches. The OTAs are left out, and the input,
 * their outputs and their summing nodes are tied to agnd. In the filter these
-* nets sit on 10 pF loads or on the integrating capacitors and move by millivolts
+* nets sit on 15 to 20 pF loads or on the integrating capacitors and move by millivolts
 * at a clock edge against the full gate swing, so the gates draw the same charge,
 * and the summing nodes, which have no DC path of their own, get a defined
 * operating point.

@@ -137,7 +137,7 @@ The tests, as CI runs them (pytest, then `signoff run` on every configuration in
 
     make test
 
-`.ci/run` installs make where it is missing, gives the run a temporary HOME where HOME is empty or read-only, and runs `make test`.
+`.ci/run` installs make and python3-venv where they are missing, gives the run a temporary HOME where HOME is empty or read-only, and runs `make test`.
 
 The datasheet's plots, from a finished `signoff run signoff/filter.toml`, each carrying the name of that run:
 
