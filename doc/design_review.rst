@@ -324,12 +324,12 @@ gives every figure of their run.
        .ci/run installed.
      - ``make response``, ``make model``, ``make test`` and ``make crossings``
        check the tools, install requirements.txt into build/venv and draw the
-       array first. .ci/run installs make where it is missing and runs
-       ``make test``.
-     - ``env HOME= make response`` on a fresh clone printed the response
-       figures (gain_100 -0.0075 dB, atten_2k5 31.82 dB, on the design before
-       the OTA's repair for margin), and the clean-clone ``.ci/run`` that the
-       README names.
+       array first. .ci/run installs make and python3-venv where they are
+       missing and runs ``make test``.
+     - ``make response`` with HOME empty on a fresh clone of commit adee4c1
+       printed the response figures (gain_1k 0.0258 dB, atten_2k5 31.65 dB,
+       the same as the CI run), and the clean-clone ``.ci/run`` that the README
+       names.
    * - M9
      - minor
      - The pending list held own_rule_checks, which is not a part to build,
