@@ -69,8 +69,8 @@ FLICKER_FIT_HZ = (10.0, 1e3)
 DRAWS = 200
 PASSBAND_HZ = 900
 
-# The islands read 0.2 to 0.3 pF of stray at tt. A reading above 1 pF is a fixture
-# or a switch phase gone wrong, not wiring, so the model stops there.
+# The islands read 0.4 to 0.6 pF of stray. A reading above 1 pF is a fixture or a
+# switch phase gone wrong, not wiring.
 STRAY_LIMIT = 1e-12
 
 
@@ -211,21 +211,23 @@ def island_strays(capacitors, plateaus, allowance=None, bounded=True):
     for key, (island, feedback) in ISLANDS.items():
         total = sum(capacitors[name] for name in island)
         stray = plateaus[key] * sum(capacitors[name] for name in feedback) - total
-        excess = stray_excess({key: stray}, allowance)
-        if bounded and excess > 0.0:
-            limit = STRAY_LIMIT + (0.0 if allowance is None else allowance[key])
+        if bounded and stray_excess({key: stray}, allowance) > 0.0:
+            limit = stray_limit(key, allowance)
             raise ModelError(f"integrator {key[0]} in phase {key[1]}: closed-loop gain {plateaus[key]:.5g} "
                              f"gives a stray of {stray * 1e15:.0f} fF, outside 0 to {limit * 1e15:.0f} fF")
         strays[key] = stray
     return strays
 
 
+def stray_limit(key, allowance=None):
+    return STRAY_LIMIT + (0.0 if allowance is None else allowance[key])
+
+
 def stray_excess(strays, allowance=None):
     """Farads by which the worst stray lies outside 0 to STRAY_LIMIT plus its allowance, or 0."""
     excess = 0.0
     for key, stray in strays.items():
-        limit = STRAY_LIMIT + (0.0 if allowance is None else allowance[key])
-        excess = max(excess, -stray, stray - limit)
+        excess = max(excess, -stray, stray - stray_limit(key, allowance))
     return excess
 
 
