@@ -13,7 +13,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test response model setup check-tools caparray crossings layout plots
+.PHONY: test response model setup check-tools caparray crossings layout plots logic-build
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -36,10 +36,10 @@ crossings: setup
 	signoff run crossings/crossings.toml -j $(JOBS)
 
 # SET-UP
-setup: check-tools $(VENV)/installed layout
+setup: check-tools $(VENV)/installed layout logic-build
 
 check-tools:
-	@for tool in ngspice signoff python3; do \
+	@for tool in ngspice signoff python3 iverilog vvp yosys; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice" || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2" >&2; exit 1; }
@@ -48,6 +48,14 @@ $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# LOGIC
+# The divider's RTL compiled for d_cosim in the whole-filter benches
+logic-build: build/clkdiv.vvp
+
+build/clkdiv.vvp: rtl/clkdiv.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
 
 # LAYOUT
 layout: build/caparray.gds

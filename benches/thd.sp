@@ -1,12 +1,16 @@
 distortion of the lowpass at 1 Vpp and 200 Hz
 .include benches/include/filter_bench.inc
 
-xdut vdd 0 agnd clk in out 0 0 0 0 0 lowpass
+xdut vdd 0 vdd_core agnd clk rst_n 0 in out 0 0 0 0 0 lowpass
+.model clkdiv_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/clkdiv.vvp"]
 
 vtone tone base sin(0 0.5 200 0 0 0)
 rin tone in 1k
 
+* ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices are
+* present, which made a run 2.4 times longer. set xtrtol keeps the default of 7.
 .control
+set xtrtol=7
 save v(out)
 tran 5u 14m
 set wr_singlescale

@@ -1,8 +1,12 @@
 * Third-order elliptic SC lowpass, LDI leapfrog
-.subckt lowpass vdd vss agnd clk in out trim0 trim1 trim2 trim3 trim4
+.subckt lowpass vdd vss vdd_core agnd clk rst_n div in out trim0 trim1 trim2 trim3 trim4
 
-* CLOCK AND BIAS
-xclock vdd vss clk p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
+* CLOCK PATH
+xdivider vdd_core vss clk rst_n div clk_core clkdiv
+xshift vdd vss vdd_core clk_core clk_vdd levelshift
+xclock vdd vss clk_vdd p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
+
+* BIAS
 xbias vdd vss ib1 ib2 ib3 bias
 
 * INTEGRATORS: the OTAs, and the capacitors and switches in the ladder cell

@@ -133,13 +133,16 @@ FILTER_DECK = """the lowpass at 1 kHz, with a probe tone at each OTA's input, fo
 
 * The lowpass with each OTA's non-inverting input on a port of its own
 {probed}
-xdut vdd 0 agnd clk in out 0 0 0 0 0 probe1 probe2 probe3 lowpass_probed
+xdut vdd 0 vdd_core agnd clk rst_n 0 in out 0 0 0 0 0 probe1 probe2 probe3 lowpass_probed
+.model clkdiv_logic d_cosim simulation="ivlng" sim_args=["{logic}"]
 
 vtone tone base sin(0 {amplitude} {frequency} 0 0 0)
 rin tone in 1k
 {probes}
 
+* XSPICE devices lower trtol to 1 for the whole circuit; xtrtol keeps ngspice's 7
 .control
+set xtrtol=7
 save v(out) v(agnd)
 tran 5u {stop}
 set wr_singlescale
@@ -238,7 +241,8 @@ def filter_deck(root):
                      for number, frequency in PROBE_HZ.items())
     return FILTER_DECK.format(header=os.environ["SIGNOFF_HEADER"], cells=os.environ["SIGNOFF_NETLIST"],
                               probed=probed_lowpass((root / "design/lowpass.spice").read_text()),
-                              probes=probes, amplitude=TONE_AMPLITUDE, frequency=TONE_HZ, stop=f"{stop:.6g}")
+                              probes=probes, amplitude=TONE_AMPLITUDE, frequency=TONE_HZ, stop=f"{stop:.6g}",
+                              logic=netlist.compiled_logic(root))
 
 
 # BLOCK FIGURES

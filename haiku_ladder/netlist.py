@@ -129,3 +129,11 @@ def read_trim_unit(path):
     except (KeyError, ValueError) as error:
         raise NetlistError(f"trim unit size unreadable: {error}") from error
     return width, length
+
+
+def compiled_logic(root):
+    """The clock divider's RTL compiled for Icarus, as d_cosim loads it in the whole-filter decks."""
+    path = Path(root) / "build/clkdiv.vvp"
+    if not path.is_file():
+        raise NetlistError(f"{path}: the compiled clock divider is missing (make setup builds it)")
+    return path.resolve()

@@ -30,7 +30,8 @@ DECK = """offset trim of the lowpass
 .include benches/include/filter_bench.inc
 
 {sources}
-xdut vdd 0 agnd clk in out code0 code1 code2 code3 code4 lowpass
+xdut vdd 0 vdd_core agnd clk rst_n 0 in out code0 code1 code2 code3 code4 lowpass
+.model clkdiv_logic d_cosim simulation="ivlng" sim_args=["{logic}"]
 
 * Input held at agnd, ramped with the supply
 rin base in 1k
@@ -116,7 +117,8 @@ def window_offsets(path, codes, vdd):
 # SESSION
 def spice_init(root):
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    # XSPICE devices lower trtol to 1 for the whole circuit; xtrtol keeps ngspice's 7
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set xtrtol=7"]
     lines += [f"osdi {osdi / name}" for name in OSDI]
     lines.append(f"setcs sourcepath = ( $sourcepath '{root}' )")
     return "\n".join(lines) + "\n"
@@ -131,7 +133,7 @@ class Session:
         (run_dir / ".spiceinit").write_text(spice_init(root))
         deck = DECK.format(
             header=os.environ["SIGNOFF_HEADER"], cells=os.environ["SIGNOFF_NETLIST"],
-            sources=bit_sources(codes, vdd))
+            sources=bit_sources(codes, vdd), logic=netlist.compiled_logic(root))
         (run_dir / "trim.sp").write_text(deck)
         self.log = open(run_dir / "ngspice.log", "w")
         self.process = subprocess.Popen(

@@ -1,7 +1,8 @@
-* Bench surroundings of the lowpass: supply, agnd, clock and the ADC's sampling capacitor
+* Bench surroundings of the lowpass: supplies, agnd, clock, reset and the ADC's sampling capacitor
 .include design/trim.spice
 .include design/ladder.spice
 .include design/lowpass.spice
+.include benches/include/clkdiv_cosim.spice
 
 * The summing nodes have no DC path, so the run starts from a powered-down
 * operating point and ramps the supply in 10 us, as on the chip. The clock
@@ -14,11 +15,17 @@ vagnd agnd_source 0 pwl(0 0 10u {vdd/2})
 ragnd agnd_source agnd 100
 vbase base 0 pwl(0 0 10u {vdd/2})
 
+* LOGIC SUPPLY, CLOCK AND RESET
+* The logic supply ramps with vdd. rst_n is held low through the ramp and over
+* four clock edges, as at power-up, so the divider's select is defined from the
+* falling edge at 300 us and the first rising edge of the filter's clock is at 350 us.
+vcore vdd_core 0 pwl(0 0 10u {vdd_core})
+vreset rst_n 0 pwl(0 0 430u 0 430.02u {vdd_core})
+
 * Rising edges at 50 us + k 100 us. The repeat starts on a flat part of the
 * wave: with pulse(), or with a repeat that starts on an edge, ngspice misses
 * the breakpoint at about one rising edge in five and steps across the edge.
-vclock clock_source 0 pwl(0 0 25u 0 50u 0 50.02u {vdd} 100u {vdd} 100.02u 0 125u 0) r=25u
-rclock clock_source clk 1k
+vclock clk 0 pwl(0 0 25u 0 50u 0 50.02u {vdd_core} 100u {vdd_core} 100.02u 0 125u 0) r=25u
 
 * 57.7 um square is 5 pF
 xadc out 0 cap_cmim w=57.7u l=57.7u
