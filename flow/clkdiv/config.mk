@@ -19,7 +19,7 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
 # The platform's grid puts its TopMetal1 straps 13.6 um into the core and needs
-# 40 um beyond that, so the core is 60 um wide for 18 cells.
+# 40 um beyond that, so the core is 60 um wide, far more than the cells need.
 export DIE_AREA = 0 0 100 100
 export CORE_AREA = 20 20 80 80
 export PLACE_DENSITY = 0.5
