@@ -38,11 +38,11 @@ The first run stopped in the floorplan with PDN-0185 on a core of 40 um. The pla
 
 ## Metric reports
 
-SKIP_REPORT_METRICS is set, because the script does its own timing. The sign-off tool's notes on closing (section Every kit) warn that the stock reports can run without end where a port selects the clock. Here a register selects it, and a run with the reports on finished in 52 s, with a finishing setup slack of 49999.2 ns and a hold slack of 0.129 ns (no derate).
+SKIP_REPORT_METRICS is set, because the script does its own timing. The sign-off tool's notes on closing (section Every kit) warn that the stock reports can run without end where a port selects the clock. Here a register selects it. A run with the reports on (SKIP_REPORT_METRICS=0 given to make, on the flow files of commit b4a36b7 but for their comments) finished in 52 s, with a finishing setup slack of 49999.2 ns and a hold slack of 0.129 ns (no derate).
 
 ## Other observations
 
 - Synthesis maps the clock mux to an o21ai gate fed by the inverted clk and a NAND of select and half, not to a mux cell.
 - CTS puts a buffer on clk_out and reports the net as already buffered (CTS-0105), which is expected because clk reaches the port through the mux.
 - The floorplan snaps the core's lower left corner from (20, 20) to (20.16, 22.68) to the site grid.
-- The script falls back to extracting the routed database with the platform's RCX rules when the flow writes no SPEF. We ran that path once on the same database, and it gave the same four slacks.
+- The script falls back to extracting the routed database with the platform's RCX rules when the flow writes no SPEF. We ran that path once, on the database of a run of the same flow files before commit b4a36b7, and it gave the same four slacks as that run's SPEF.
