@@ -13,7 +13,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test response model setup check-tools caparray crossings layout plots
+.PHONY: test response model logic setup check-tools caparray crossings layout plots
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -26,6 +26,9 @@ response: setup
 
 model: setup
 	signoff sim signoff/filter.toml model --corner tt
+
+logic:
+	sh benches/clkdiv_logic.sh
 
 # Datasheet figures from a finished sign-off run, named by RUN
 plots: $(VENV)/installed
