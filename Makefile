@@ -13,7 +13,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test response model setup check-tools caparray crossings layout plots logic-build flow
+.PHONY: test response model logic setup check-tools caparray crossings layout plots logic-build flow
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -30,6 +30,9 @@ model: setup
 # The clock divider through the stock OpenROAD flow, into build/flow
 flow:
 	sh flow/run.sh
+
+logic:
+	sh benches/clkdiv_logic.sh
 
 # Datasheet figures from a finished sign-off run, named by RUN
 plots: $(VENV)/installed
