@@ -147,7 +147,7 @@ The table of electrical characteristics in doc/datasheet.md, from the same run:
 
     python3 tools/characteristics.py build/signoff/filter/spec/values.csv
 
-Every testbench that a locked row uses, except the two trim benches, at the five crossings of the supply, temperature and passive ranges, outside CI, with the results in doc/crossings.md (JOBS sets how many runs share the cores, 2 by default):
+Every testbench that a locked row uses, except the two trim benches, and the level shifter's testbench, at the five crossings of the supply, temperature and passive ranges and at the level shifter's hard case (ss MOS, 3.6 V, -40 C, vdd_core 1.08 V), outside CI, with the results in doc/crossings.md (JOBS sets how many runs share the cores, 2 by default):
 
     make crossings JOBS=2
 
@@ -161,11 +161,11 @@ The kit's DRC deck, which the sign-off runs on every drawn block, checks LU.b (a
 
 | Path | Contents |
 |---|---|
-| design/ | one SPICE subcircuit a block: ota, tgate, clockgen, bias, trim, caparray (written by tools/caparray.py), ladder (the array and the integrators' switches), lowpass |
+| design/ | one SPICE subcircuit a block: ota, tgate, clockgen, levelshift, bias, trim, caparray (written by tools/caparray.py), ladder (the array and the integrators' switches), lowpass |
 | benches/ | ngspice testbenches; include/filter_bench.inc holds the supply, agnd, clock and ADC load of the whole-filter benches |
 | haiku_ladder/ | Python: capacitor counts from the netlist, the ideal z-domain response, the z-domain model with its noise sources (model.py) and its bench (modelbench.py), the waveform reader, the DFT and Welch figures, the stability log check, the production trim search and the trim benches |
 | signoff/ | filter.toml, the locked filter.limits.toml, caparray.toml for the drawn array, and the pending list |
-| crossings/ | crossings.toml, the testbenches of the locked rows at the five crossings of the ranges, with bars 15% inside each limit (not run by CI) |
+| crossings/ | crossings.toml, the testbenches of the locked rows and the level shifter's at the five crossings of the ranges and the shifter's hard case, with bars 15% inside each limit (not run by CI) |
 | tools/ | the array's netlist generator, its layout script and its picture; the datasheet's table (characteristics.py) and plots (datasheet_plots.py) |
 | tests/ | pytest cases, cases/ with the project's own inputs, faults/ with the planted faults |
 | doc/ | datasheet.md with its plots, design_review.rst, crossings.md and notes/ on each design failure met |
