@@ -12,6 +12,12 @@ SAMPLES = 100  # a 10 ms window, so bin k is k x 100 Hz
 TONE_AMPLITUDE = 0.1
 TONE_BINS = {"100": 1, "1k": 10, "2k5": 25, "3k5": 35, "4k5": 45}
 THD_BIN = 2  # 200 Hz
+
+# DIVIDED CLOCK
+# 100 samples at 5 kHz are a 20 ms window, so bin k is k x 50 Hz
+DIVIDED_CLOCK_HZ = 5e3
+DIVIDED_SETTLE = 8e-3
+DIVIDED_TONE_BINS = {"50": 1, "500": 10, "1k25": 25, "1k75": 35, "2k25": 45}
 PHASES = (1, 2)
 FALLBACK_TEXT = ("transient op", "operating point could not", "operating point failed", "dc solution failed")
 
@@ -45,6 +51,31 @@ def response_figures(samples, counts):
         "atten_2k5_db": gains["100"] - gains["2k5"],
         "atten_3k5_db": gains["100"] - gains["3k5"],
         "atten_4k5_db": gains["100"] - gains["4k5"],
+    }
+
+
+def divided_samples(run_dir):
+    """The output at the end of each phase 2 of the divided clock, found from the divider's output."""
+    table = waveform.read_table(Path(run_dir) / "out.txt")
+    for name in ("v(out)", "v(xdut.clk_core)"):
+        if name not in table:
+            raise waveform.WaveformError(f"out.txt has no {name} column")
+    clock = table["v(xdut.clk_core)"]
+    instants = waveform.clock_instants(table["time"], clock, (clock.max() + clock.min()) / 2,
+                                       DIVIDED_SETTLE, SAMPLES, 1 / DIVIDED_CLOCK_HZ)
+    return waveform.sample(table["time"], table["v(out)"], instants)
+
+
+def divided_response_figures(samples, counts):
+    gains = {name: 20 * math.log10(spectrum.tone_amplitude(samples, index) / TONE_AMPLITUDE)
+             for name, index in DIVIDED_TONE_BINS.items()}
+    ideal_500 = float(zdomain.gain_db(counts, [500], DIVIDED_CLOCK_HZ)[0])
+    return {
+        "gain_50_db": gains["50"],
+        "gain_500_err_db": gains["500"] - ideal_500,
+        "atten_1k25_db": gains["50"] - gains["1k25"],
+        "atten_1k75_db": gains["50"] - gains["1k75"],
+        "atten_2k25_db": gains["50"] - gains["2k25"],
     }
 
 
@@ -108,7 +139,7 @@ def ratio_errors(capacitances, counts):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["response", "thd", "stability", "caparray"])
+    parser.add_argument("bench", choices=["response", "response_div2", "thd", "stability", "caparray"])
     parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--caparray", default="design/caparray.spice")
     args = parser.parse_args(argv)
@@ -127,6 +158,12 @@ def main(argv=None):
         for error in errors.values():
             print(f"ratio_error_pct = {error:.4f}")
         print(f"sum_coupling_ff = {max(couplings.values()) * 1e15:.4f}")
+        return
+    if args.bench == "response_div2":
+        counts, _ = netlist.read_counts(args.caparray)
+        samples = divided_samples(args.run_dir)
+        for name, value in divided_response_figures(samples, counts).items():
+            print(f"{name} = {value:.4f}")
         return
     samples = output_samples(args.run_dir)
     if args.bench == "response":

@@ -58,3 +58,26 @@ def phase2_instants(settle, count):
     first = math.ceil((settle - FIRST_RISE + SAMPLE_LEAD) / CLOCK_PERIOD - 1e-9)
     edges = FIRST_RISE + CLOCK_PERIOD * np.arange(first, first + count)
     return edges - SAMPLE_LEAD
+
+
+def rising_edges(time, values, threshold):
+    """Instants at which values cross threshold going up, by linear interpolation."""
+    values = np.asarray(values)
+    below = values < threshold
+    crossing = np.nonzero(below[:-1] & ~below[1:])[0]
+    fraction = (threshold - values[crossing]) / (values[crossing + 1] - values[crossing])
+    return time[crossing] + fraction * (time[crossing + 1] - time[crossing])
+
+
+def clock_instants(time, clock, threshold, settle, count, period):
+    """End-of-phase-2 sampling instants before count rising clock edges after the settling time."""
+    edges = rising_edges(time, clock, threshold)
+    edges = edges[edges >= settle + SAMPLE_LEAD]
+    if len(edges) < count:
+        raise WaveformError(f"{len(edges)} rising clock edges after {settle:.6g} s, expected {count}")
+    edges = edges[:count]
+    spacing = np.diff(edges)
+    if np.any(np.abs(spacing - period) > 1e-3 * period):
+        worst = spacing[np.argmax(np.abs(spacing - period))]
+        raise WaveformError(f"clock edges {worst:.6g} s apart, expected {period:.6g} s")
+    return edges - SAMPLE_LEAD

@@ -117,3 +117,27 @@ def test_array_log_with_a_coupling_twice_fails():
     counts = netlist.read_counts(ROOT / "design/caparray.spice")[0]
     with pytest.raises(post.LogError, match="cannot read"):
         post.measured_couplings(array_log(counts) + "coupling sum1 bin 2e-16\n")
+
+
+def test_divided_response_figures_of_known_gains():
+    counts = netlist.read_counts(ROOT / "design/caparray.spice")[0]
+    record = np.full(100, 1.65)
+    for (name, index), gain in zip(post.DIVIDED_TONE_BINS.items(), [-0.1, 0.2, -31.0, -45.0, -38.0]):
+        record += post.TONE_AMPLITUDE * 10 ** (gain / 20) * np.sin(2 * np.pi * index * INDEX / 100 + index)
+    figures = post.divided_response_figures(record, counts)
+    assert figures["gain_50_db"] == pytest.approx(-0.1, abs=1e-9)
+    assert figures["gain_500_err_db"] == pytest.approx(0.2 - zdomain.gain_db(counts, [500], 5e3)[0], abs=1e-9)
+    assert figures["atten_1k25_db"] == pytest.approx(30.9, abs=1e-9)
+    assert figures["atten_1k75_db"] == pytest.approx(44.9, abs=1e-9)
+    assert figures["atten_2k25_db"] == pytest.approx(37.9, abs=1e-9)
+
+
+def test_ideal_divided_response_is_the_ideal_response_at_double_frequency():
+    counts = netlist.read_counts(ROOT / "design/caparray.spice")[0]
+    assert zdomain.gain_db(counts, [500], 5e3)[0] == pytest.approx(zdomain.gain_db(counts, [1000])[0], abs=1e-12)
+
+
+def test_divided_run_without_the_clock_column_fails(tmp_path):
+    (tmp_path / "out.txt").write_text("time v(out)\n0 1\n1e-3 1\n2e-3 1\n")
+    with pytest.raises(Exception, match="clk_core"):
+        post.main(["response_div2", "--run-dir", str(tmp_path)])

@@ -66,3 +66,38 @@ def test_phase2_instants_precede_each_rising_edge():
     assert np.allclose(np.diff(instants), 100e-6)
     # each sample lies 1 us before a rising edge at 50 us + k 100 us, so late in phase 2
     assert np.allclose((instants + 1e-6 - 50e-6) / 100e-6, np.round((instants + 1e-6 - 50e-6) / 100e-6))
+
+
+def divided_clock(time, first_rise, period, level=1.2):
+    # Edges half a time step off the grid, so that no sample lies on one
+    phase = np.mod(time - first_rise, period)
+    return np.where((time >= first_rise) & (phase < period / 2), level, 0.0)
+
+
+def test_rising_edges_are_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 0.0, 1.0, 1.0, 0.0])
+    assert waveform.rising_edges(time, values, 0.25) == pytest.approx([1.25])
+
+
+def test_clock_instants_follow_the_divided_clock():
+    time = np.arange(0, 30e-3, 1e-6)
+    clock = divided_clock(time, 650.5e-6, 200e-6)
+    instants = waveform.clock_instants(time, clock, 0.6, 8e-3, 100, 200e-6)
+    assert len(instants) == 100
+    assert instants[0] == pytest.approx(8.0505e-3 - waveform.SAMPLE_LEAD, abs=1e-6)
+    assert np.diff(instants) == pytest.approx(np.full(99, 200e-6), abs=2e-6)
+
+
+def test_clock_instants_refuse_a_short_record():
+    time = np.arange(0, 20e-3, 1e-6)
+    clock = divided_clock(time, 650.5e-6, 200e-6)
+    with pytest.raises(waveform.WaveformError, match="rising clock edges"):
+        waveform.clock_instants(time, clock, 0.6, 8e-3, 100, 200e-6)
+
+
+def test_clock_instants_refuse_the_undivided_clock():
+    time = np.arange(0, 30e-3, 1e-6)
+    clock = divided_clock(time, 50.5e-6, 100e-6)
+    with pytest.raises(waveform.WaveformError, match="apart"):
+        waveform.clock_instants(time, clock, 0.6, 8e-3, 100, 200e-6)

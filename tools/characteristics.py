@@ -25,6 +25,11 @@ VIEWS = {
     "stability": EXTRACTED,
     "startup": "schematic",
     "clocks": "schematic",
+    "response_div2": EXTRACTED,
+    "levelshift": "schematic",
+    "clockpath": "routed divider on standard-cell SPICE, schematic",
+    "logic": "RTL in Icarus",
+    "flow": "routed divider, standard-cell Liberty",
 }
 FIGURE_VIEWS = {
     "model.gain_1k_delta_db": "model against schematic, extracted array",

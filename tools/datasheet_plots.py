@@ -149,6 +149,37 @@ def response_figure(spec):
     return figure
 
 
+def divided_tone_gains(run_dir):
+    samples = post.divided_samples(run_dir)
+    bin_hz = post.DIVIDED_CLOCK_HZ / post.SAMPLES
+    frequencies = np.array([index * bin_hz for index in post.DIVIDED_TONE_BINS.values()])
+    gains = np.array([20 * math.log10(spectrum.tone_amplitude(samples, index) / post.TONE_AMPLITUDE)
+                      for index in post.DIVIDED_TONE_BINS.values()])
+    return frequencies, gains
+
+
+def modes_figure(spec):
+    counts, _ = netlist.read_counts(ROOT / "design/caparray.spice")
+    modes = (("div low, 10 kHz clock", zdomain.CLOCK_HZ, "response", tone_gains, "-"),
+             ("div high, 5 kHz clock", post.DIVIDED_CLOCK_HZ, "response_div2", divided_tone_gains, "--"))
+
+    figure, axes = plt.subplots(figsize=SIZE_INCHES, dpi=DPI)
+    for label, clock_hz, bench, gains_of, style in modes:
+        frequencies = np.linspace(0, clock_hz / 2, 1001)
+        axes.plot(frequencies / 1e3, zdomain.gain_db(counts, frequencies, clock_hz), color="0.6", linewidth=1.5,
+                  linestyle=style, label=f"ideal, {label}")
+        for corner, marker in zip(corner_folders(spec / bench), MARKERS):
+            tone_hz, gains = gains_of(spec / bench / corner)
+            axes.plot(tone_hz / 1e3, gains, linestyle="none", marker=marker, markersize=5, markerfacecolor="none",
+                      color=color(corner), label=f"transistors, {corner}, {label}")
+
+    axes.set(xlim=(0, 5), ylim=(-60, 5), xlabel="Frequency (kHz)", ylabel="Gain (dB)",
+             title="Magnitude response in both modes")
+    axes.grid(True, linewidth=0.4, color="0.85")
+    axes.legend(loc="lower left", frameon=True, framealpha=0.9)
+    return figure
+
+
 def noise_figure(spec):
     densities = {corner: read_columns(spec / "model" / corner / "model_noise.csv", NOISE_COLUMNS)
                  for corner in corner_folders(spec / "model")}
@@ -226,6 +257,7 @@ def offset_figure(spec):
 
 FIGURES = {
     "response.png": response_figure,
+    "modes.png": modes_figure,
     "noise.png": noise_figure,
     "thd.png": thd_figure,
     "offset.png": offset_figure,

@@ -20,33 +20,49 @@ Each integrator has a two-stage Miller OTA with an NMOS input pair of 40/10 um d
 
 A 5-bit capacitive trim injects charge at integrator 3's summing node once a period. Its bits are pins, and a production test picks the code from one measurement of the output offset at code 0.
 
+### Clock path and second cutoff
+
+The clock reaches the phase generator through a divider and a level shifter. The divider (rtl/clkdiv.sv) is synthesised on the kit's 1.2 V standard cells and passes clk while div is low, or clk/2 at 50% duty while div is high. The response depends only on f/fs, so with div high the same capacitors give a 500 Hz cutoff with the notch near 1.49 kHz. div and rst_n each pass two flip-flops clocked by clk, and the select changes on a falling edge of clk while the divided clock is low, so no phase of the divider's output is shorter than half a clock period. rst_n returns the select to clk through the same switch-over, and the divide-by-2 register stops only after it. The level shifter (design/levelshift.spice) brings the divider's output from vdd_core to vdd with cross-coupled sg13_hv PMOS loads and edges of 7 to 19 ns, like the phase generator's own.
+
+| Mode | div | Clock of the filter | Cutoff | Notch |
+|---|---|---|---|---|
+| normal | low | clk, 10 kHz | 1 kHz | 2.97 kHz |
+| second cutoff | high | clk/2, 5 kHz | 500 Hz | 1.49 kHz |
+
+A change of div reaches the filter's clock 2.5 to 3.5 clock periods later, at a falling edge of clk (the latency that the logic testbench allows). The filter then settles with its own time constants, the slowest about 0.45 ms in the normal mode and 0.89 ms in the second; the response benches allow 4 ms and 8 ms. rst_n must be held low over at least three rising edges of clk at power-up. Until then the divider's output is undefined and the filter's phases must not be relied on.
+
 ## Pins
 
 | Pin | Type | Function |
 |---|---|---|
 | vdd | supply | 3.0 to 3.6 V |
 | vss | supply | ground |
+| vdd_core | supply | 1.08 to 1.32 V, the divider's standard cells and the level shifter's input side |
 | agnd | analog input | analog ground at vdd/2, from outside the IP |
-| clk | digital input | 10 kHz clock, phase 1 while high |
+| clk | digital input, vdd_core | 10 kHz clock, phase 1 while the divider's output is high |
+| rst_n | digital input, vdd_core | reset, active low, asynchronous to clk |
+| div | digital input, vdd_core | high for the second cutoff (clock divided by two), asynchronous to clk |
 | in | analog input | signal about agnd |
 | out | analog output | filtered signal about agnd, valid at the end of phase 2 (the end of each clock-low half) |
 | trim0 to trim3 | digital inputs | trim magnitude, trim0 the least significant bit |
 | trim4 | digital input | trim sign, high for a negative code, which lowers the output |
 
-The trim pins are static levels at vdd or vss.
+The trim pins are static levels at vdd or vss. clk, rst_n and div are vdd_core levels from the chip's digital side.
 
 ## Operating conditions
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | Supply vdd | 3.0 | 3.3 | 3.6 | V |
+| Supply vdd_core | 1.08 | 1.2 | 1.32 | V |
 | Temperature | -40 | 27 | 85 | C |
 | Clock frequency | | 10 | | kHz |
+| rst_n low at power-up | 3 | | | clock periods |
 | agnd | | vdd/2 | | V |
 | Input swing | | | 1 | Vpp |
 | Load on out (ADC sampling capacitor) | | 5 | | pF |
 
-The benches drive agnd through 100 ohm, in and clk through 1 kohm, and the clock's edges take 20 ns.
+The benches drive agnd through 100 ohm and in through 1 kohm. clk, rst_n and div come from ideal sources at vdd_core levels with 20 ns edges. In every whole-filter bench the divider's RTL runs in Icarus through ngspice's d_cosim, whose output bridge drives the level shifter with 2 ns edges; the clock-path bench runs the divider's routed netlist on the kit's standard-cell SPICE instead. rst_n is held low for the first 430 us, so the filter's first clock edge comes at 350 us.
 
 ## Electrical characteristics
 
