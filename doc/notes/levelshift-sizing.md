@@ -43,3 +43,29 @@ The testbench into the clock generator gives the following figures (`signoff sim
 | tt_hot_bcs | 74.0 ns | 48.1 ns | -25.9 ns | 17.1 ns | 12.8 ns | 21.8 pA |
 
 The output is slowest at 85 C, where mobility is lowest, and the rise is 18.6 ns at worst. Node a still falls in about 1.1 ns at tt and ff_hot and in 2.5 ns at the hard case, because its only gate load is the other PMOS load. The whole-filter transients have not been run with the shifter in the clock path yet.
+
+## Cost in the whole-filter transient
+
+With the shifter in the clock path, every whole-filter transient takes more steps. We measured this on the power bench's deck at tt (5 ms), copied from the run folder of `signoff sim signoff/filter.toml power --corner tt` and run alone by `/usr/bin/time -f "%U s" ngspice -b run.sp`, with `rusage all` added after the transient for the counts. For the reference, the shifter was replaced by a 1 ohm resistor and the divider's dac_bridge drove vdd levels. The CPU time of one deck moved by up to 14% between runs, because other runs shared the machine's cores, so we compare the Newton iterations and time points, which the load does not move.
+
+| Level shifter | Newton iterations | Accepted points | Rejected points | CPU | supply_mw |
+|---|---|---|---|---|---|
+| as sized above | 100,449 | 20,426 | 7,412 | 142.0 s, 161.5 s | 0.112228 |
+| replaced by 1 ohm | 83,702 | 17,321 | 5,488 | 110.9 s, 124.2 s | 0.112117 |
+| 0.2 pF of cap_cmim on a and on b, input inverter 4 um long | 101,813 | 20,882 | 7,509 | 138.9 s | 0.112306 |
+| output inverters 2 um and 2.5 um long at the same W/L | 97,519 | 19,768 | 6,868 | 127.4 s | 0.112168 |
+
+The shifter adds 20% to the iterations. Around each clock edge the fall of a takes steps of 0.2 to 0.3 ns, but the bridge's own 2 ns edge takes the same steps without the shifter. The extra points come after it, while b rises through its load for about 100 ns and outb and out follow. Each of these transitions takes about ten steps however slow it is, so slowing an edge stretches its steps and leaves their number. The first 1.5 ms of the same deck (23 clock edges) gave these counts for single changes:
+
+| Change | Newton iterations |
+|---|---|
+| none | 26,314 |
+| shifter replaced by 1 ohm | 21,895 |
+| 0.2 pF of cap_cmim on a and on b | 26,659 |
+| input inverter 4 um long, its pmos 8 um wide | 26,865 |
+| loads 5 um long | 26,189 |
+| first output inverter 2 um long | 25,936 |
+| last stage 1 um and 2 um wide at 2.5 um length | 25,429 |
+| both output inverters shortened as above | 25,291 |
+
+Slower edges on a, b and inb made the run a little longer. Only shorter output inverters saved more than 1%, and they do it by faster edges: in the levelshift testbench they gave 6.3 ns rise and 3.1 ns fall at tt, and a fall of 2.4 ns at the crossing ss_cold_high_vdd, under its 3.45 ns bar. We keep the sizes above. The shifter's cost lies in its chain of transitions in series, not in one fast node, and no sizing that keeps the output edges near 10 ns removed more than a few percent of it.
