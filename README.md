@@ -5,8 +5,14 @@ haiku-ladder is a third-order elliptic switched-capacitor lowpass for the readou
 The filter is an LDI leapfrog simulation of a doubly terminated LC ladder. Three stray-insensitive SC integrators work on two non-overlapping phases, single-ended about agnd = vdd/2, which comes from outside like the clock. Integrators 1 and 3 transfer in phase 1 and integrator 2 in phase 2. Both terminations are pre-distorted to g = 1.15 to make up for their half-sample delay, and every capacitor is a whole number of one 132 fF unit. The prototype has 0.1 dB of passband ripple, which the delayed terminations cannot keep: the ideal response of the counts ripples 0.39 dB from DC to 900 Hz (the model bench at tt, in the run that Results names).
 
 ```
-                         clk                         trim0..4
-                          |                              |
+          clk rst_n div
+               |
+          +--------+     +------------+
+          | clkdiv |---->| levelshift |
+          +--------+     +------------+
+           vdd_core            |
+                          clk at vdd                 trim0..4
+                               |                         |
                     +----------+     +------+       +-------+
                     | clockgen |     | bias |       | trim  |
                     +----------+     +------+       +-------+
@@ -22,6 +28,15 @@ The filter is an LDI leapfrog simulation of a doubly terminated LC ladder. Three
 ```
 
 Each integrator is an OTA with its integrating capacitor and bottom-plate switched inputs; integrators 1 and 3 also damp themselves through Cd1 and Cd3. Cx13 and Cx31 are the unswitched feed-through capacitors of the ladder's series branch.
+
+The clock passes a divider on the kit's 1.2 V standard cells (rtl/clkdiv.sv, supply vdd_core) and a level shifter to vdd before the phase generator. With div high the divider halves the clock, and since the response depends only on f/fs the same capacitors then give a second cutoff at 500 Hz with its notch near 1.49 kHz. div and rst_n each pass two flip-flops clocked by clk, and the select changes only while both candidate clocks are low, so no phase is ever shorter than half a clock period, through mode changes and resets alike.
+
+| Pin | Level | Function |
+|---|---|---|
+| vdd_core | 1.08 to 1.32 V | supply of the divider and of the level shifter's input side |
+| clk | vdd_core | 10 kHz clock |
+| div | vdd_core | low: 1 kHz cutoff, high: 500 Hz cutoff (clock divided by two) |
+| rst_n | vdd_core | active low, held over at least three rising edges of clk at power-up |
 
 ## Results
 
