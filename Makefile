@@ -43,10 +43,10 @@ crossings: setup
 	signoff run crossings/crossings.toml -j $(JOBS)
 
 # SET-UP
-setup: check-tools $(VENV)/installed layout logic-build
+setup: check-tools $(VENV)/installed layout logic-build build/clkdiv_cells.spice
 
 check-tools:
-	@for tool in ngspice signoff python3 iverilog vvp yosys; do \
+	@for tool in ngspice signoff python3 iverilog vvp yosys openroad; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice" || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2" >&2; exit 1; }
@@ -63,6 +63,17 @@ logic-build: build/clkdiv.vvp
 build/clkdiv.vvp: rtl/clkdiv.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# CLOCK DIVIDER ON TRANSISTORS
+# The routed netlist of the stock flow, written as a subcircuit of the kit's
+# standard cells for the clock path testbench
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/clkdiv/base
+
+$(FLOW_RESULTS)/6_final.v: rtl/clkdiv.sv $(wildcard flow/clkdiv/*) flow/run.sh
+	sh flow/run.sh
+
+build/clkdiv_cells.spice: $(FLOW_RESULTS)/6_final.v tools/cells_spice.py
+	python3 tools/cells_spice.py $< --ports clk rst_n div clk_out --output $@
 
 # LAYOUT
 layout: build/caparray.gds

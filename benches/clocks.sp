@@ -1,4 +1,4 @@
-clock generator gaps, early-phase leads and supply current
+clock generator gaps, early-phase leads and supply current, behind the level shifter
 .include design/trim.spice
 .include design/ladder.spice
 
@@ -9,8 +9,15 @@ clock generator gaps, early-phase leads and supply current
 vdd vdd 0 {vdd}
 iagnd 0 agnd {vdd/2/100}
 ragnd agnd 0 100
-vclk clksrc 0 pulse(0 {vdd} 50u 20n 20n {50u-20n} 100u)
-rclk clksrc clk 1k
+
+* LOGIC CLOCK AND LEVEL SHIFTER
+* A vdd_core clock with the 2 ns edges of the divider's output bridge in the
+* whole-filter benches. The shifter has its own vdd source, so clock_idd_ua
+* stays the generator's and its load's.
+vcore vdd_core 0 {vdd_core}
+vshift vdd_shift 0 {vdd}
+vclk clk_core 0 pulse(0 {vdd_core} 50u 2n 2n {50u-2n} 100u)
+xshift vdd_shift 0 vdd_core clk_core clk levelshift
 
 * GENERATOR
 xdut vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
@@ -19,7 +26,9 @@ xdut vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
 * The clock is low at the operating point, so the generator has one DC state:
 * phase 1 low, phase 2 high. Newton starts from it; from zero it needed gmin
 * stepping at ss_cold and the transient fallback at ff_hot. The trim's logic
-* at code 0 in phase 2 is named too, because without it tt needs gmin stepping.
+* at code 0 in phase 2 is named too, because without it tt needs gmin stepping,
+* and so is the level shifter's state for a low input.
+.nodeset v(xshift.inb)={vdd_core} v(xshift.a)={vdd} v(xshift.b)=0 v(xshift.outb)={vdd} v(clk)=0
 .nodeset v(xdut.clkb)={vdd} v(xdut.n1)=0 v(xdut.s1)={vdd} v(xdut.a1)=0 v(xdut.m1)={vdd} v(xdut.c1)=0
 .nodeset v(p1eb)={vdd} v(p1e)=0 v(p1b)={vdd} v(p1)=0
 .nodeset v(xdut.n2)={vdd} v(xdut.n2x)={vdd} v(xdut.s2)=0 v(xdut.a2)={vdd} v(xdut.m2)=0 v(xdut.c2)={vdd}

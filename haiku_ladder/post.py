@@ -13,6 +13,10 @@ TONE_AMPLITUDE = 0.1
 TONE_BINS = {"100": 1, "1k": 10, "2k5": 25, "3k5": 35, "4k5": 45}
 THD_BIN = 2  # 200 Hz
 PHASES = (1, 2)
+# The clock path bench's run, as in its deck. The divider passes clk from the
+# power-up reset's falling clock edge at 300 us, so every later phase is whole.
+CLOCKPATH_START = 300e-6
+CLOCKPATH_STOP = 3.75e-3
 FALLBACK_TEXT = ("transient op", "operating point could not", "operating point failed", "dc solution failed")
 
 # Each branch capacitor against the integrating capacitor of its integrator
@@ -33,6 +37,26 @@ def output_samples(run_dir):
         raise waveform.WaveformError("out.txt has no v(out) column")
     instants = waveform.phase2_instants(SETTLE, SAMPLES)
     return waveform.sample(table["time"], table["v(out)"], instants)
+
+
+def clockpath_figures(table, start=CLOCKPATH_START, stop=CLOCKPATH_STOP):
+    """Shortest high time of each phase in us, from the first pulse that rises after start."""
+    for name in ("v(vdd)", "v(p1)", "v(p2)"):
+        if name not in table:
+            raise waveform.WaveformError(f"the table has no {name} column")
+    time = table["time"]
+    if time[-1] < stop * (1 - 1e-9):
+        raise waveform.WaveformError(f"the run ended at {time[-1] * 1e6:.3f} us, short of {stop * 1e6:.3f} us")
+    figures = {}
+    for phase in PHASES:
+        # Against half of vdd by difference, since vdd starts at 0
+        above = table[f"v(p{phase})"] - 0.5 * table["v(vdd)"]
+        pulses = waveform.high_pulses(time, above, 0.0, start)
+        if not pulses:
+            raise waveform.WaveformError(f"phase {phase} has no whole high pulse after {start * 1e6:g} us")
+        figures[f"p{phase}_shortest_us"] = min(fall - rise for rise, fall in pulses) * 1e6
+        figures[f"p{phase}_pulses"] = len(pulses)
+    return figures
 
 
 def response_figures(samples, counts):
@@ -108,7 +132,7 @@ def ratio_errors(capacitances, counts):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["response", "thd", "stability", "caparray"])
+    parser.add_argument("bench", choices=["response", "thd", "stability", "caparray", "clockpath"])
     parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--caparray", default="design/caparray.spice")
     args = parser.parse_args(argv)
@@ -127,6 +151,11 @@ def main(argv=None):
         for error in errors.values():
             print(f"ratio_error_pct = {error:.4f}")
         print(f"sum_coupling_ff = {max(couplings.values()) * 1e15:.4f}")
+        return
+    if args.bench == "clockpath":
+        figures = clockpath_figures(waveform.read_table(Path(args.run_dir) / "clockpath.txt"))
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}" if name.endswith("_us") else f"{name} = {value}")
         return
     samples = output_samples(args.run_dir)
     if args.bench == "response":

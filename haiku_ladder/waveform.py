@@ -58,3 +58,23 @@ def phase2_instants(settle, count):
     first = math.ceil((settle - FIRST_RISE + SAMPLE_LEAD) / CLOCK_PERIOD - 1e-9)
     edges = FIRST_RISE + CLOCK_PERIOD * np.arange(first, first + count)
     return edges - SAMPLE_LEAD
+
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level upward (rising) or downward, by linear interpolation."""
+    above = values >= level
+    index = np.flatnonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def high_pulses(time, values, level, start):
+    """(rise, fall) of every pulse above level that rises at or after start and falls inside the record."""
+    rises = crossings(time, values, level, rising=True)
+    falls = crossings(time, values, level, rising=False)
+    pulses = []
+    for rise in rises[rises >= start]:
+        later = falls[falls > rise]
+        if len(later):
+            pulses.append((rise, later[0]))
+    return pulses

@@ -117,3 +117,34 @@ def test_array_log_with_a_coupling_twice_fails():
     counts = netlist.read_counts(ROOT / "design/caparray.spice")[0]
     with pytest.raises(post.LogError, match="cannot read"):
         post.measured_couplings(array_log(counts) + "coupling sum1 bin 2e-16\n")
+
+
+def clockpath_table(stop=post.CLOCKPATH_STOP, short=None):
+    """Phases of a 10 kHz clock on 3.3 V, phase 1 high in the second half of each period, with one pulse cut short."""
+    time = np.arange(0, stop + 1e-9, 0.1e-6)
+    into = (time - 50e-6) % 100e-6
+    p1 = (into < 49.8e-6) & (time >= 50e-6)
+    p2 = (into >= 50e-6) & (into < 99.8e-6)
+    if short:
+        p2 &= ~((time > short) & (time < short + 40e-6))
+    return {"time": time, "v(vdd)": np.full(time.size, 3.3),
+            "v(p1)": 3.3 * p1.astype(float), "v(p2)": 3.3 * p2.astype(float)}
+
+
+def test_clockpath_shortest_high_times():
+    figures = post.clockpath_figures(clockpath_table(stop=4e-3), start=300e-6, stop=4e-3)
+    assert figures["p1_shortest_us"] == pytest.approx(49.8, abs=0.2)
+    assert figures["p2_shortest_us"] == pytest.approx(49.8, abs=0.2)
+    assert figures["p1_pulses"] == 37
+    assert figures["p2_pulses"] == 37
+
+
+def test_clockpath_short_phase_is_found():
+    figures = post.clockpath_figures(clockpath_table(short=2005e-6))
+    assert figures["p2_shortest_us"] == pytest.approx(5.0, abs=0.2)
+    assert figures["p1_shortest_us"] == pytest.approx(49.8, abs=0.2)
+
+
+def test_clockpath_run_that_stopped_early_fails():
+    with pytest.raises(Exception, match="short of"):
+        post.clockpath_figures(clockpath_table(stop=3e-3))

@@ -66,3 +66,12 @@ def test_phase2_instants_precede_each_rising_edge():
     assert np.allclose(np.diff(instants), 100e-6)
     # each sample lies 1 us before a rising edge at 50 us + k 100 us, so late in phase 2
     assert np.allclose((instants + 1e-6 - 50e-6) / 100e-6, np.round((instants + 1e-6 - 50e-6) / 100e-6))
+
+
+def test_high_pulses_of_a_square_wave():
+    time = np.linspace(0, 10e-6, 10001)
+    values = ((time % 4e-6) >= 1e-6).astype(float)
+    pulses = waveform.high_pulses(time, values, 0.5, start=2e-6)
+    assert len(pulses) == 1  # the one from 1 us starts early and the one from 9 us is cut by the end
+    assert pulses[0][0] == pytest.approx(5e-6, abs=2e-9)
+    assert pulses[0][1] - pulses[0][0] == pytest.approx(3e-6, abs=2e-9)

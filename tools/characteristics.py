@@ -25,6 +25,7 @@ VIEWS = {
     "stability": EXTRACTED,
     "startup": "schematic",
     "clocks": "schematic",
+    "clockpath": "schematic, divider from the flow's netlist",
 }
 FIGURE_VIEWS = {
     "model.gain_1k_delta_db": "model against schematic, extracted array",

@@ -72,6 +72,20 @@ The array (design/caparray.spice, 230 units of 132 fF in three common-centroid g
 | array_ratios (project), each branch capacitor against its integrating capacitor, t and sum read as one source | +0.041% worst (ff_hot), within 0.5% |
 | sum_coupling (project), each switched bottom plate onto each summing node | 0.196 fF worst (sum2 to b21), at most 2 fF |
 
+### Clock path
+
+The filter's clock comes from clkdiv (rtl/clkdiv.sv), which passes clk or clk/2 on the kit's 1.2 V standard cells, through the level shifter into the clock generator. The whole-filter benches run the divider in Icarus through d_cosim. The clock path testbench (benches/clockpath.sp) runs it as transistors: `make setup` runs the stock flow on the divider and writes its routed netlist with tools/cells_spice.py as build/clkdiv_cells.spice, 32 standard cells in one subcircuit (no cell was dropped, because the flow's netlist holds no fill or decap cells). The level shifter and the generator follow it, with the filter's load on the phases as in the clocks testbench.
+
+The testbench powers up with rst_n held low over six clock edges. It then changes div four times, each time in another quarter of the clock period, and asserts rst_n three times: while clk/2 is high, while it is low and in the clk mode. The moments come from a seeded draw that the deck lists. The rows clock_path_p1 and clock_path_p2 hold the shortest high time of each phase, from the first whole phase after the power-up reset takes hold, to at least 45 us. In runs of `signoff sim signoff/filter.toml clockpath` on the clockpath branch before its commit, outside CI:
+
+| Corner | p1, shortest high time | p2, shortest high time | Run time |
+|---|---|---|---|
+| tt | 49.691 us | 49.683 us | 4.5 min |
+| ss_cold | 49.700 us | 49.675 us | 4.6 min |
+| ff_hot | 49.697 us | 49.694 us | 3.8 min |
+
+The clocks testbench now drives the generator through the level shifter from a vdd_core clock with the 2 ns edges of the divider's output bridge. In `signoff sim signoff/filter.toml clocks` runs of the same tree, the gap was 228.9 ns (tt), 229.5 ns (ss_cold) and 221.0 ns (ff_hot), and the lead 48.8 ns, 48.0 ns and 48.6 ns, each the smaller of its two values. doc/notes/clockpath-timestep.md tells why the clock path testbench adds 10 fF on every node.
+
 ### The model
 
 haiku_ladder/model.py is the ladder's charge balance with each capacitor's count and the unit from the netlist, each OTA's finite gain and offset, the stray capacitance at each summing node in each phase, and the noise sources. The model bench (haiku_ladder/modelbench.py) measures these at its corner, one simulation after another: the OTAs in their integrators' feedback (gain, offset and .noise), the closed loops with the whole-filter bench's wiring (the strays), and a 5 ms whole-filter transient on transistors with the extracted array, with a 1 kHz tone at the input and smaller tones at each OTA's input. It then runs the model's difference equations over a long seeded record (50 Welch segments of 10,000 samples, Hann window, half overlap) and compares the Welch total with the analytic sum of each source's transfer function. doc/notes/model-summing-node-strays.md tells why the strays are in the model.
@@ -166,6 +180,6 @@ The kit's DRC deck, which the sign-off runs on every drawn block, checks LU.b (a
 | haiku_ladder/ | Python: capacitor counts from the netlist, the ideal z-domain response, the z-domain model with its noise sources (model.py) and its bench (modelbench.py), the waveform reader, the DFT and Welch figures, the stability log check, the production trim search and the trim benches |
 | signoff/ | filter.toml, the locked filter.limits.toml, caparray.toml for the drawn array, and the pending list |
 | crossings/ | crossings.toml, the testbenches of the locked rows and the level shifter's at the five crossings of the ranges and the shifter's hard case, with bars 15% inside each limit (not run by CI) |
-| tools/ | the array's netlist generator, its layout script and its picture; the datasheet's table (characteristics.py) and plots (datasheet_plots.py) |
+| tools/ | the array's netlist generator, its layout script and its picture; the datasheet's table (characteristics.py) and plots (datasheet_plots.py); cells_spice.py, which writes a gate-level netlist of the kit's standard cells as a SPICE subcircuit |
 | tests/ | pytest cases, cases/ with the project's own inputs, faults/ with the planted faults |
 | doc/ | datasheet.md with its plots, design_review.rst, crossings.md and notes/ on each design failure met |
