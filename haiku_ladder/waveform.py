@@ -60,18 +60,29 @@ def phase2_instants(settle, count):
     return edges - SAMPLE_LEAD
 
 
-def rising_edges(time, values, threshold):
-    """Instants at which values cross threshold going up, by linear interpolation."""
-    values = np.asarray(values)
-    below = values < threshold
-    crossing = np.nonzero(below[:-1] & ~below[1:])[0]
-    fraction = (threshold - values[crossing]) / (values[crossing + 1] - values[crossing])
-    return time[crossing] + fraction * (time[crossing + 1] - time[crossing])
+def crossings(time, values, level, rising):
+    """Times at which values cross level upward (rising) or downward, by linear interpolation."""
+    above = values >= level
+    index = np.flatnonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def high_pulses(time, values, level, start):
+    """(rise, fall) of every pulse above level that rises at or after start and falls inside the record."""
+    rises = crossings(time, values, level, rising=True)
+    falls = crossings(time, values, level, rising=False)
+    pulses = []
+    for rise in rises[rises >= start]:
+        later = falls[falls > rise]
+        if len(later):
+            pulses.append((rise, later[0]))
+    return pulses
 
 
 def clock_instants(time, clock, threshold, settle, count, period):
     """End-of-phase-2 sampling instants before count rising clock edges after the settling time."""
-    edges = rising_edges(time, clock, threshold)
+    edges = crossings(time, np.asarray(clock), threshold, rising=True)
     edges = edges[edges >= settle + SAMPLE_LEAD]
     if len(edges) < count:
         raise WaveformError(f"{len(edges)} rising clock edges after {settle:.6g} s, expected {count}")

@@ -74,12 +74,6 @@ def divided_clock(time, first_rise, period, level=1.2):
     return np.where((time >= first_rise) & (phase < period / 2), level, 0.0)
 
 
-def test_rising_edges_are_interpolated():
-    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    values = np.array([0.0, 0.0, 1.0, 1.0, 0.0])
-    assert waveform.rising_edges(time, values, 0.25) == pytest.approx([1.25])
-
-
 def test_clock_instants_follow_the_divided_clock():
     time = np.arange(0, 30e-3, 1e-6)
     clock = divided_clock(time, 650.5e-6, 200e-6)
@@ -101,3 +95,12 @@ def test_clock_instants_refuse_the_undivided_clock():
     clock = divided_clock(time, 50.5e-6, 100e-6)
     with pytest.raises(waveform.WaveformError, match="apart"):
         waveform.clock_instants(time, clock, 0.6, 8e-3, 100, 200e-6)
+
+
+def test_high_pulses_of_a_square_wave():
+    time = np.linspace(0, 10e-6, 10001)
+    values = ((time % 4e-6) >= 1e-6).astype(float)
+    pulses = waveform.high_pulses(time, values, 0.5, start=2e-6)
+    assert len(pulses) == 1  # the one from 1 us starts early and the one from 9 us is cut by the end
+    assert pulses[0][0] == pytest.approx(5e-6, abs=2e-9)
+    assert pulses[0][1] - pulses[0][0] == pytest.approx(3e-6, abs=2e-9)

@@ -27,7 +27,7 @@ VIEWS = {
     "clocks": "schematic",
     "response_div2": EXTRACTED,
     "levelshift": "schematic",
-    "clockpath": "routed divider on standard-cell SPICE, schematic",
+    "clockpath": "schematic, divider from the flow's netlist",
     "logic": "RTL in Icarus",
     "flow": "routed divider, standard-cell Liberty",
 }
