@@ -12,7 +12,7 @@ rin tone in 1k
 .control
 set xtrtol=7
 save v(out)
-tran 5u 14m
+tran 5u 16m
 set wr_singlescale
 set wr_vecnames
 wrdata out.txt v(out)

@@ -343,9 +343,19 @@ gives every figure of their run.
      - The kit's standard cells are 0.13 um sg13_lv devices whose edges made
        the whole-filter transients stop, and a divider toggles every clock
        edge.
-     - Not built yet. The second cutoff stands in the pending list
-       (second_cutoff).
-     - The step that builds the second cutoff.
+     - The whole-filter benches run the divider's RTL in Icarus through
+       d_cosim, whose output bridge drives the level shifter with 2 ns edges
+       (doc/notes/divider-cosim.md). Only the clock-path bench runs the
+       routed divider on the kit's standard-cell SPICE, with 10 fF on every
+       node (doc/notes/clockpath-timestep.md). The divide-by-2 register
+       holds while the select is on clk, and the level shifter's output
+       edges are 7 to 19 ns at every corner and crossing.
+     - Every whole-filter bench at every corner in the clean-clone CI run
+       named in the README, with its cost per simulated ms; the clock-path
+       bench (rows clock_path_p1 and clock_path_p2) at the three corners and
+       the six crossings; the levelshift rows. The logic bench does not see
+       the divider toggling in the clk mode, because the ports show the same
+       waveform (a listed miss, table below).
    * - B13
      - serious
      - CI nears its 160 core-minutes once the second cutoff and the drawn OTA
@@ -357,8 +367,15 @@ gives every figure of their run.
    * - B14
      - serious
      - An asynchronous reset in divide-by-2 mode can cut a phase short.
-     - Not built yet (second_cutoff).
-     - The step that builds the second cutoff.
+     - rst_n passes two flip-flops like div and returns the select to clk
+       through the same switch-over on a falling edge of clk while the divided
+       clock is low. The divider stops only after it. One period after the
+       synchronised reset a forced clear gives a defined state after
+       power-up, in a state that the logic reaches anyway.
+     - The logic bench's resets at random moments in both modes (rows
+       logic_failures and logic_unknowns), and the clock-path bench's resets
+       while clk/2 is high, while it is low and in the clk mode (rows
+       clock_path_p1 and clock_path_p2) at every corner and crossing.
    * - B15
      - serious
      - The noise margin needs the OTAs' noise power 41 to 44% lower, which no
@@ -372,8 +389,10 @@ gives every figure of their run.
    * - B16
      - moderate
      - Every step that changes a circuit changes what the crossings measure.
-     - ``make crossings`` reruns the five crossings with vdd_core at 1.08 V
-       beside ss and 1.32 V beside ff.
+     - ``make crossings`` reruns the crossings with vdd_core at 1.08 V
+       beside ss and 1.32 V beside ff, now six with the level shifter's hard
+       case (ss MOS, 3.6 V, -40 C, vdd_core 1.08 V), and with the level
+       shifter and clock-path benches.
      - doc/crossings.md names the run of the commit that lands.
 
 Slips planted in the model's code
@@ -468,3 +487,45 @@ Repairs after the first cut
        pitch that keeps the wide-line spaces, and draws a substrate tie under
        the vss collector.
      - The array's DRC in ``signoff/caparray.toml`` (no violation).
+
+Wrong dividers tried on the logic bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each variant below was applied to a scratch copy of rtl/clkdiv.sv, and
+``sh benches/clkdiv_logic.sh`` was run on it (four seeds of 25,000 periods).
+None is committed except the planted fault div_unsynchronised, which
+``signoff run`` applies. The miss stays listed: the divider running in the clk
+mode draws current but leaves the ports unchanged, so no check at the ports
+can see it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Variant
+     - Result
+     - Failures
+   * - div drives the select directly (the planted fault)
+     - caught
+     - 14,718, of which 2,803 phases shorter than half a period
+   * - switch-over on the rising edge of clk
+     - caught
+     - 2,117, of which 1,806 pulses of zero width
+   * - one synchroniser flop
+     - caught
+     - 2,595 (switches too early)
+   * - three synchroniser flops
+     - caught
+     - 838 (switches too late)
+   * - low-phase gating removed
+     - caught
+     - 1,572 (a clk/2 high phase cut to half a period)
+   * - rst_n clears the select asynchronously
+     - caught
+     - 2,645, of which 226 short phases
+   * - reset's forced clear removed
+     - caught
+     - 199,968 unknown outputs
+   * - divider running in the clk mode
+     - missed
+     - 0

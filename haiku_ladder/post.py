@@ -12,6 +12,9 @@ SAMPLES = 100  # a 10 ms window, so bin k is k x 100 Hz
 TONE_AMPLITUDE = 0.1
 TONE_BINS = {"100": 1, "1k": 10, "2k5": 25, "3k5": 35, "4k5": 45}
 THD_BIN = 2  # 200 Hz
+# The distortion window starts later. A decaying start-up residue in the first
+# milliseconds reads as harmonics, and the reset at power-up starts the clock at 350 us.
+THD_SETTLE = 6e-3
 
 # DIVIDED CLOCK
 # 100 samples at 5 kHz are a 20 ms window, so bin k is k x 50 Hz
@@ -37,11 +40,11 @@ class LogError(Exception):
     """A simulation log that cannot be judged."""
 
 
-def output_samples(run_dir):
+def output_samples(run_dir, settle=SETTLE):
     table = waveform.read_table(Path(run_dir) / "out.txt")
     if "v(out)" not in table:
         raise waveform.WaveformError("out.txt has no v(out) column")
-    instants = waveform.phase2_instants(SETTLE, SAMPLES)
+    instants = waveform.phase2_instants(settle, SAMPLES)
     return waveform.sample(table["time"], table["v(out)"], instants)
 
 
@@ -194,12 +197,11 @@ def main(argv=None):
         for name, value in figures.items():
             print(f"{name} = {value:.4f}" if name.endswith("_us") else f"{name} = {value}")
         return
-    samples = output_samples(args.run_dir)
     if args.bench == "response":
         counts, _ = netlist.read_counts(args.caparray)
-        figures = response_figures(samples, counts)
+        figures = response_figures(output_samples(args.run_dir), counts)
     else:
-        figures = thd_figures(samples)
+        figures = thd_figures(output_samples(args.run_dir, THD_SETTLE))
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 

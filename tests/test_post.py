@@ -172,3 +172,11 @@ def test_clockpath_short_phase_is_found():
 def test_clockpath_run_that_stopped_early_fails():
     with pytest.raises(Exception, match="short of"):
         post.clockpath_figures(clockpath_table(stop=3e-3))
+
+
+def test_thd_window_starts_after_its_own_settling(tmp_path):
+    time = np.arange(0, 14.1e-3, 1e-6)
+    (tmp_path / "out.txt").write_text("time v(out)\n" + "".join(f"{t:.9e} {1.65 + 0.5 * math.sin(2 * math.pi * 200 * t):.9e}\n" for t in time))
+    assert len(post.output_samples(tmp_path)) == post.SAMPLES
+    with pytest.raises(Exception, match="outside the record"):
+        post.output_samples(tmp_path, post.THD_SETTLE)

@@ -207,7 +207,7 @@ def noise_figure(spec):
 
 def thd_figure(spec):
     corners = corner_folders(spec / "thd")
-    records = {corner: post.output_samples(spec / "thd" / corner) for corner in corners}
+    records = {corner: post.output_samples(spec / "thd" / corner, post.THD_SETTLE) for corner in corners}
     bins = np.arange(SPECTRUM_BINS)
 
     figure, panels = plt.subplots(len(corners), 1, figsize=SIZE_INCHES, dpi=DPI, sharex=True, squeeze=False)
