@@ -54,9 +54,9 @@ xdut vdd 0 shifted p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
 xladder vdd 0 agnd agnd agnd agnd agnd agnd agnd agnd p1 p1b p1e p1eb p2 p2b p2e p2eb ladder
 xtrim vdd 0 agnd agnd p1 p1b p1e p1eb p2 p2b p2e p2eb 0 0 0 0 0 trim
 
-* reltol 1e-3 and 10 fF on every node, as in the whole-filter benches. Without the
-* 10 fF the divider's edges of tens of ps stopped ss_cold with a time step too small.
-.options method=gear reltol=1e-3 cshunt=1e-14
+* reltol 1e-3 and 20 fF on every node. With none the divider's edges of tens of ps
+* stopped ss_cold with a time step too small, and with 10 fF they stopped tt_hot_bcs.
+.options method=gear reltol=1e-3 cshunt=2e-14
 
 .control
 save vdd clk_out p1 p2

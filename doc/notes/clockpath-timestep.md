@@ -17,3 +17,7 @@ The deck adds cshunt=1e-14 to reltol 1e-3, the 10 fF on every node that the whol
 We also found that ngspice's wrdata writes 11 digits by default, so two time points a few fs apart at a breakpoint near 1.1 ms printed as one time and the table reader rejected the file. The deck sets numdgt to 15.
 
 Because a wrong level in a synchroniser changes the sequence of clk_out without shortening a phase, the rows on the shortest high time would not see it. When the bench or its options change, the sequence of clk_out should be compared once with the RTL's.
+
+## 10 fF was not enough
+
+The crossings run on commit 62f7613 stopped the clock path testbench at tt MOS, 3.3 V, 85 C with bcs passives (tt_hot_bcs) at 1.75 ms with "Timestep too small" on the same node _04_, at a rising edge of clk. In copies of that run folder, run by ngspice alone, 20 fF on every node and a 0.5 us maximum step each reached the end, while reltol 5e-4 stopped at 0.85 ms and maxord=2 at 1.75 ms. The deck now has cshunt=2e-14. On the divider's nets it is still of the order of a routed net's wire and pin capacitance. With it the copies reached 3.75 ms at tt, ss_cold and ff_hot (their headers edited from the crossings' folders) and at every crossing, with shortest phases of 49.54 to 49.74 us and 24 pulses of each phase in every run, the count that the RTL gives in Icarus for the same stimulus.
