@@ -4,7 +4,6 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-
 ROOT = Path(__file__).parent.parent
 DECK = ROOT / "benches/clockpath.sp"
 TESTBENCH = """`timescale 1ns / 1ps
