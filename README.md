@@ -147,7 +147,7 @@ The review of the plan estimated that the damping fault moves the gain at 1 kHz 
 
 ## Commands
 
-`make response`, `make model`, `make test` and `make crossings` first set up what they need, so they also run on a fresh clone with HOME empty. They fail when ngspice, signoff or the kit under `$PDK_ROOT` (default /opt/pdk) is missing. They install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest and klayout) into a virtual environment in build/venv, whose bin/ goes first on PATH for the benches' own scripts too, and they draw the array's layout, build/caparray.gds.
+`make response`, `make model`, `make test` and `make crossings` first set up what they need, so they also run on a fresh clone with HOME empty. They fail when ngspice, signoff, Icarus Verilog (iverilog, vvp), Yosys, OpenROAD or the kit under `$PDK_ROOT` (default /opt/pdk) is missing. They install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest and klayout) into a virtual environment in build/venv, whose bin/ goes first on PATH for the benches' own scripts too. They draw the array's layout, build/caparray.gds, compile the divider's RTL for d_cosim (build/clkdiv.vvp), and run the stock OpenROAD flow on the divider once its sources change, whose routed netlist tools/cells_spice.py turns into build/clkdiv_cells.spice for the clock path bench.
 
 The typical response, the main job:
 
@@ -161,6 +161,11 @@ The capacitor array's layout, build/caparray.gds, and its picture doc/caparray.p
 
     make layout
     make doc/caparray.png
+
+The divider's testbench in Icarus (four seeds of 25,000 clock periods), and the stock OpenROAD flow on the divider with its routing violations and its slacks at the slow and fast Liberty corners with a 5% derate:
+
+    make logic
+    make flow
 
 The tests, as CI runs them (pytest, then `signoff run` on every configuration in signoff/, then the pending list):
 
@@ -182,7 +187,7 @@ Every testbench that a locked row uses, except the two trim benches, and the lev
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/filter.toml` runs every bench at the corners and mismatch samples that the locked rows name and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 (with XSPICE and d_cosim), Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/filter.toml` runs every bench at the corners and mismatch samples that the locked rows name and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
 
 The kit's DRC deck, which the sign-off runs on every drawn block, checks LU.b (a substrate tie within 20 um of N+ active) and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. The project writes no script of its own for these rules, because it writes no check that the sign-off makes (doc/design_review.rst, Repairs after the first cut). The layout script draws wide-line spacing and any substrate ties correctly by construction.
 
@@ -190,8 +195,10 @@ The kit's DRC deck, which the sign-off runs on every drawn block, checks LU.b (a
 
 | Path | Contents |
 |---|---|
+| rtl/ | clkdiv.sv, the clock divider |
+| flow/ | the stock OpenROAD flow's configuration and SDC for the divider, and run.sh, which runs it and times the routed result |
 | design/ | one SPICE subcircuit a block: ota, tgate, clockgen, levelshift, bias, trim, caparray (written by tools/caparray.py), ladder (the array and the integrators' switches), lowpass |
-| benches/ | ngspice testbenches; include/filter_bench.inc holds the supply, agnd, clock and ADC load of the whole-filter benches |
+| benches/ | ngspice testbenches, and the divider's Icarus testbench (clkdiv_tb.sv, run by clkdiv_logic.sh); include/filter_bench.inc holds the supplies, agnd, clock, reset and ADC load of the whole-filter benches, and include/clkdiv_cosim.spice the divider's d_cosim wrapper |
 | haiku_ladder/ | Python: capacitor counts from the netlist, the ideal z-domain response, the z-domain model with its noise sources (model.py) and its bench (modelbench.py), the waveform reader, the DFT and Welch figures, the stability log check, the production trim search and the trim benches |
 | signoff/ | filter.toml, the locked filter.limits.toml, caparray.toml for the drawn array, and the pending list |
 | crossings/ | crossings.toml, the testbenches of the locked rows and the level shifter's at the five crossings of the ranges and the shifter's hard case, with bars 15% inside each limit (not run by CI) |
