@@ -46,7 +46,7 @@ crossings: setup
 setup: check-tools $(VENV)/installed layout logic-build build/clkdiv_cells.spice
 
 check-tools:
-	@for tool in ngspice signoff python3 iverilog vvp yosys openroad; do \
+	@for tool in ngspice signoff python3 iverilog vvp verilator yosys openroad; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice" || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2" >&2; exit 1; }
@@ -57,12 +57,17 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # LOGIC
-# The divider's RTL compiled for d_cosim in the whole-filter benches
-logic-build: build/clkdiv.vvp
+# The divider's RTL built for d_cosim in the whole-filter benches, through
+# Verilator: Icarus under d_cosim deadlocked at the start of some runs
+# (doc/notes/divider-cosim.md). vlnggen names its library after a .v file, and
+# finds none among .sv sources, so the library it writes is .so.
+logic-build: build/cosim/clkdiv_cosim.so
 
-build/clkdiv.vvp: rtl/clkdiv.sv
-	mkdir -p build
-	iverilog -g2012 -o $@ $<
+build/cosim/clkdiv_cosim.so: rtl/clkdiv.sv benches/include/clkdiv_ports.sv
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice -b vlnggen -- --top-module clkdiv_ports $(CURDIR)/benches/include/clkdiv_ports.sv $(CURDIR)/rtl/clkdiv.sv > vlnggen.log 2>&1
+	mv build/cosim/.so $@
 
 # CLOCK DIVIDER ON TRANSISTORS
 # The routed netlist of the stock flow, written as a subcircuit of the kit's

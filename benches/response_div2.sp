@@ -2,7 +2,7 @@ response of the lowpass to five tones with the clock divided by two
 .include benches/include/filter_bench.inc
 
 xdut vdd 0 vdd_core agnd clk rst_n vdd_core in out 0 0 0 0 0 lowpass
-.model clkdiv_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/clkdiv.vvp"]
+.model clkdiv_logic d_cosim simulation="$ROOT/build/cosim/clkdiv_cosim.so"
 
 * INPUT TONES
 * 50 Hz, 500 Hz and the three stopband tones at half the frequencies of the

@@ -2,7 +2,7 @@ distortion of the lowpass at 1 Vpp and 200 Hz
 .include benches/include/filter_bench.inc
 
 xdut vdd 0 vdd_core agnd clk rst_n 0 in out 0 0 0 0 0 lowpass
-.model clkdiv_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/clkdiv.vvp"]
+.model clkdiv_logic d_cosim simulation="$ROOT/build/cosim/clkdiv_cosim.so"
 
 vtone tone base sin(0 0.5 200 0 0 0)
 rin tone in 1k

@@ -343,9 +343,10 @@ gives every figure of their run.
      - The kit's standard cells are 0.13 um sg13_lv devices whose edges made
        the whole-filter transients stop, and a divider toggles every clock
        edge.
-     - The whole-filter benches run the divider's RTL in Icarus through
-       d_cosim, whose output bridge drives the level shifter with 2 ns edges
-       (doc/notes/divider-cosim.md). Only the clock-path bench runs the
+     - The whole-filter benches run the divider's RTL through d_cosim and
+       Verilator, whose output bridge drives the level shifter with 2 ns
+       edges. Icarus under d_cosim deadlocked at the start of one run in
+       about seventy (doc/notes/divider-cosim.md). Only the clock-path bench runs the
        routed divider on the kit's standard-cell SPICE, with 10 fF on every
        node (doc/notes/clockpath-timestep.md). The divide-by-2 register
        holds while the select is on clk, and the level shifter's output

@@ -134,7 +134,7 @@ FILTER_DECK = """the lowpass at 1 kHz, with a probe tone at each OTA's input, fo
 * The lowpass with each OTA's non-inverting input on a port of its own
 {probed}
 xdut vdd 0 vdd_core agnd clk rst_n 0 in out 0 0 0 0 0 probe1 probe2 probe3 lowpass_probed
-.model clkdiv_logic d_cosim simulation="ivlng" sim_args=["{logic}"]
+.model clkdiv_logic d_cosim simulation="{logic}"
 
 vtone tone base sin(0 {amplitude} {frequency} 0 0 0)
 rin tone in 1k

@@ -132,8 +132,8 @@ def read_trim_unit(path):
 
 
 def compiled_logic(root):
-    """The clock divider's RTL compiled for Icarus, as d_cosim loads it in the whole-filter decks."""
-    path = Path(root) / "build/clkdiv.vvp"
+    """The clock divider's RTL built by Verilator, as d_cosim loads it in the whole-filter decks."""
+    path = Path(root) / "build/cosim/clkdiv_cosim.so"
     if not path.is_file():
         raise NetlistError(f"{path}: the compiled clock divider is missing (make setup builds it)")
     return path.resolve()

@@ -31,7 +31,7 @@ DECK = """offset trim of the lowpass
 
 {sources}
 xdut vdd 0 vdd_core agnd clk rst_n 0 in out code0 code1 code2 code3 code4 lowpass
-.model clkdiv_logic d_cosim simulation="ivlng" sim_args=["{logic}"]
+.model clkdiv_logic d_cosim simulation="{logic}"
 
 * Input held at agnd, ramped with the supply
 rin base in 1k

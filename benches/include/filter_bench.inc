@@ -17,8 +17,8 @@ vbase base 0 pwl(0 0 10u {vdd/2})
 
 * LOGIC SUPPLY, CLOCK AND RESET
 * The logic supply ramps with vdd. rst_n is held low through the ramp and over
-* four clock edges, as at power-up, so the divider's select is defined from the
-* falling edge at 300 us and the first rising edge of the filter's clock is at 350 us.
+* four clock edges, as at power-up. Verilator starts every register at 0, so the
+* filter's clock follows clk from its first rising edge at 50 us.
 vcore vdd_core 0 pwl(0 0 10u {vdd_core})
 vreset rst_n 0 pwl(0 0 430u 0 430.02u {vdd_core})
 

@@ -40,18 +40,18 @@ The clock passes a divider on the kit's 1.2 V standard cells (rtl/clkdiv.sv, sup
 
 ## Results
 
-The figures come from `signoff run` inside `.ci/run` on a clean clone of commit 582f9a5 (2026-12-25, 8 cores, empty HOME), where both configurations ended in SIGNOFF PASS. The capacitor array is drawn and every whole-filter and stability figure simulates its extracted netlist (Magic, capacitance only). The transistor blocks (ota, tgate, clockgen, bias, trim) are not drawn, so they are simulated from their schematics with 10 fF of wiring on every node of the whole-filter benches, and signoff marks each row "met on the schematic". The model's rows are computed by the z-domain model from block simulations of the same corner. Each row gives the worst value at each corner that it names; doc/datasheet.md gives every corner and sample of every row from the same run. Rows that are not met stand in `signoff/pending`; after this run none does, and the list holds only the second cutoff, a part not built yet.
+The figures come from `signoff run` inside `.ci/run` on a clean clone of commit 9e5157d (2026-12-25, 8 cores, empty HOME, the machine otherwise idle), where both configurations ended in SIGNOFF PASS. The capacitor array is drawn and every whole-filter and stability figure simulates its extracted netlist (Magic, capacitance only). The transistor blocks (ota, tgate, clockgen, levelshift, bias, trim) are not drawn, so they are simulated from their schematics with 10 fF of wiring on every node of the whole-filter benches, and signoff marks each row "met on the schematic". In every whole-filter bench the clock passes the divider's RTL (d_cosim, through Verilator), the level shifter and the generator, with rst_n held low for the first 430 us. The model's rows are computed by the z-domain model from block simulations of the same corner. Each row gives the worst value at each corner that it names; doc/datasheet.md gives every corner and sample of every row from the same run. Rows that are not met stand in `signoff/pending`; after this run none does, and the list is empty.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | passband_tt, gain at 100 Hz | within 0.5 dB | -0.007 dB | | | met |
-| gain_1k, against the ideal response of the counts | within 0.5 dB | 0.026 dB | 0.031 dB | 0.021 dB | met, extracted array |
+| gain_1k, against the ideal response of the counts | within 0.5 dB | 0.025 dB | 0.031 dB | 0.021 dB | met, extracted array |
 | atten_2k5 | at least 25 dB | 31.65 dB | 31.54 dB | 31.75 dB | met |
-| atten_3k5 | at least 25 dB | 38.01 dB | 38.01 dB | 37.98 dB | met |
-| atten_4k5 | at least 25 dB | 33.85 dB | 33.83 dB | 33.86 dB | met |
-| thd, 1 Vpp at 200 Hz | at most -60 dB | | -96.7 dB | -97.8 dB | met |
-| offset_trimmed, 10 samples | within 3 mV | -0.71 to 0.71 mV | | | met |
-| offset_untrimmed, 10 samples | reported | -4.48 to 2.11 mV | | | reported |
+| atten_3k5 | at least 25 dB | 38.01 dB | 38.01 dB | 37.99 dB | met |
+| atten_4k5 | at least 25 dB | 33.85 dB | 33.83 dB | 33.87 dB | met |
+| thd, 1 Vpp at 200 Hz | at most -60 dB | | -99.0 dB | -103.5 dB | met |
+| offset_trimmed, 10 samples | within 3 mV | -0.39 to 0.78 mV | | | met |
+| offset_untrimmed, 10 samples | reported | -3.66 to 3.67 mV | | | reported |
 | noise to 5 kHz, the model's estimate from .noise | at most 150 uV | 102.51 uV | 86.26 uV | 120.00 uV | met, 20% inside at ff_hot |
 | pm_ota1 | at least 55 deg | 83.6 deg | 85.5 deg | 81.7 deg | met |
 | pm_ota2 | at least 55 deg | 79.1 deg | 81.6 deg | 77.0 deg | met |
@@ -59,20 +59,47 @@ The figures come from `signoff run` inside `.ci/run` on a clean clone of commit 
 | startup_current | at least 0.5 uA | 1.00 uA | 0.75 uA | 1.33 uA | met |
 | startup_time | at most 100 us | 0.28 us | 0.32 us | 0.20 us | met |
 | power | at most 0.5 mW | 0.112 mW | | | met |
-| model_agreement, model minus transistors at 1 kHz | within 0.3 dB | -0.027 dB | -0.032 dB | -0.023 dB | met |
+| model_agreement, model minus transistors at 1 kHz | within 0.3 dB | -0.025 dB | -0.031 dB | -0.021 dB | met |
 | ripple (stretch), model, worst of 200 mismatch draws | at most 0.5 dB | 0.389 dB | 0.389 dB | 0.389 dB | met (draw 181) |
 | ota_operating_point (project) | within 50 mV of agnd | -0.002 mV | -0.003 mV | -0.002 mV | met |
 | stability_true_op (project) | 1 in both phases | 1 | 1 | 1 | met |
 | model_strays (project), fixture strays outside 0 to 1 pF | 0 fF | 0 fF | 0 fF | 0 fF | met |
-| trim_steps (project) | within 2 mV | -0.050 to 0.016 mV | | | met |
-| clock_gap (project) | 100 to 500 ns | 229 ns | 230 ns | 221 ns | met |
+| trim_steps (project) | within 2 mV | -0.054 to 0.015 mV | | | met |
+| clock_gap (project), behind the level shifter | 100 to 500 ns | 229 ns | 230 ns | 221 ns | met |
 | noise_estimate_agreement (project), Welch against analytic | within 5% | 0.02% | 0.01% | 0.01% | met |
-| error_gain_agreement (project), tone at each OTA's input, worst OTA | within 0.5 dB | 0.085 dB | 0.092 dB | 0.093 dB | met |
-| clock_lead (project) | 20 to 100 ns | 49 ns | 48 ns | 49 ns | met |
+| error_gain_agreement (project), tone at each OTA's input, worst OTA | within 0.5 dB | 0.080 dB | 0.095 dB | 0.082 dB | met |
+| clock_lead (project), behind the level shifter | 20 to 100 ns | 49 ns | 48 ns | 49 ns | met |
 
-The margin rows (project) hold the same figures to tighter bars and all passed: noise at most 127.5 uV, each phase margin at least 65 deg, each attenuation at least 30 dB, THD at most -90 dB (ss_cold and ff_hot) and power at most 0.2 mW (tt). The phase margin is the worse of the two phases. The noise row is an estimate: ngspice has no periodic noise analysis and its devices are silent in a transient, so the model bench takes each OTA's input noise density from .noise at the corner, folds it over the OTA's closed-loop bandwidth in both phases, and adds the kT/C of every switched capacitor (design review, R1). The ripple row takes the same seeded draws of the kit's per-unit mismatch of cap_cmim at every corner; the corner's OTA gains and summing-node strays move it by less than the 0.0001 dB that it prints, so its worst draw is the same at all three. With the clock low at the operating point the clock generator has one DC state, phase 1 low and phase 2 high; the clocks testbench names it in a .nodeset, so Newton converges without stepping or ngspice's transient fallback (doc/notes/clocks-operating-point.md), and start_error_v checks that every phase starts at its rail. The clocks testbench loads the generator with the ladder cell and the trim, as in the filter.
+The untrimmed offsets differ from the runs before the clock path. The ten mismatch samples keep their seeds, but the level shifter's devices come first in the netlist and shift every later device's draw.
 
-The design holds every row 15% inside its limit (5 dB for the attenuations, 10 deg for the phase margins, -90 dB for THD and 0.2 mW for power) at the three corners, where the margin rows gate it, and at the five crossings of the architecture's section "Margin at every operating point". doc/crossings.md holds the crossings' run on commit 2d59e11, whose circuit is the one of this run, and there every row met its bar (SIGNOFF PASS). The nearest approaches there are the THD at ss MOS, 3.0 V, -40 C with bcs passives, -90.7 dB, a second harmonic at -92.1 dBc whose cause is not found yet (doc/notes/ota-noise-margin.md), and the noise at ss MOS, 3.0 V, 85 C with bcs passives, 120.6 uV.
+### Second cutoff
+
+| Row (project) | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| div2_gain_500, gain at 500 Hz with div high, against the ideal response of the counts at fs = 5 kHz | within 0.5 dB | 0.013 dB | | 0.010 dB | met |
+| div2_atten_1k25, against 50 Hz | at least 25 dB | 31.92 dB | | 31.96 dB | met |
+| div2_atten_1k75 | at least 25 dB | 37.92 dB | | 37.90 dB | met |
+| div2_atten_2k25 | at least 25 dB | 33.87 dB | | 33.86 dB | met |
+| clock_path_p1, shortest phase 1 through mode changes and resets | at least 45 us | 49.67 us | 49.69 us | 49.68 us | met |
+| clock_path_p2, shortest phase 2 | at least 45 us | 49.66 us | 49.65 us | 49.68 us | met |
+| clock_path_pulses, against the RTL's count for the same stimulus | 24 | 24 | 24 | 24 | met |
+| levelshift_delay_rise and _fall | at most 200 ns | 62.0, 42.2 ns | 59.4, 48.6 ns | 64.4, 40.8 ns | met |
+| levelshift_duty, output high time minus input high time | within 100 ns | -19.8 ns | -10.8 ns | -23.6 ns | met |
+| levelshift_rise and _fall, 10 to 90% | 3 to 30 ns | 14.0, 10.1 ns | 11.9, 8.2 ns | 15.9, 12.1 ns | met |
+| levelshift_static, leakage in either state | at most 1000 pA | 1.8 pA | 0.02 pA | 126.6 pA | met |
+| logic_failures, Icarus, 100,000 clock periods | 0 | 0 | | | met |
+| logic_unknowns, after rst_n rises | 0 | 0 | | | met |
+| flow_route_violations | 0 | 0 | | | met |
+| flow setup and hold slack at the slow Liberty corner, 5% derate | at least 0 | 49,999.2 and 0.293 ns | | | met |
+| flow setup and hold slack at the fast Liberty corner, 5% derate | at least 0 | 49,999.7 and 0.124 ns | | | met |
+
+The div-2 rows run at tt and ff_hot only: halving the clock doubles every settling time, so the cold slow corner settles more easily than at 10 kHz, while the hot corner's leakage over 100 us phases binds. The logic testbench and the flow see no analog corner and report under tt. The flow's setup slack is about half the 100 us period, because its worst paths run from one edge of clk to the other. The routed divider has 32 standard cells on a 100 um square die (doc/notes/clkdiv-flow.md).
+
+The margin rows (project) hold the same figures to tighter bars and all passed: noise at most 127.5 uV, each phase margin at least 65 deg, each attenuation at least 30 dB, THD at most -90 dB (ss_cold and ff_hot) and power at most 0.2 mW (tt). The phase margin is the worse of the two phases. The noise row is an estimate: ngspice has no periodic noise analysis and its devices are silent in a transient, so the model bench takes each OTA's input noise density from .noise at the corner, folds it over the OTA's closed-loop bandwidth in both phases, and adds the kT/C of every switched capacitor (design review, R1). The ripple row takes the same seeded draws of the kit's per-unit mismatch of cap_cmim at every corner; the corner's OTA gains and summing-node strays move it by less than the 0.0001 dB that it prints, so its worst draw is the same at all three. With the clock low at the operating point the clock generator has one DC state, phase 1 low and phase 2 high; the clocks testbench names it in a .nodeset, so Newton converges without stepping or ngspice's transient fallback (doc/notes/clocks-operating-point.md), and start_error_v checks that every phase starts at its rail. The clocks testbench loads the generator with the ladder cell and the trim, as in the filter, and drives it through the level shifter.
+
+The THD is taken from a 10 ms window after 6 ms of settling. With the reset at power-up the filter's clock starts at 350 us, and over a window from 4 ms a decaying start-up residue read as harmonics and failed the -90 dB bar at two crossings (doc/notes/thd-settling.md).
+
+The design holds every row 15% inside its limit (5 dB for the attenuations, 10 deg for the phase margins, -90 dB for THD and 0.2 mW for power) at the three corners, where the margin rows gate it, and at the six crossings of the architecture's sections "Margin at every operating point" and "Second cutoff". doc/crossings.md holds the crossings' run on commit 24d35f2, whose circuit is the one of this run, and there every row met its bar (SIGNOFF PASS). The nearest approaches there are the THD at ss MOS, 3.0 V, -40 C with bcs passives, -91.9 dB, with a second harmonic at -92.2 dBc whose cause is not found yet (doc/notes/ota-noise-margin.md), and the noise at ss MOS, 3.0 V, 85 C with bcs passives, 120.6 uV.
 
 ### Capacitor array
 
@@ -89,17 +116,11 @@ The array (design/caparray.spice, 230 units of 132 fF in three common-centroid g
 
 ### Clock path
 
-The filter's clock comes from clkdiv (rtl/clkdiv.sv), which passes clk or clk/2 on the kit's 1.2 V standard cells, through the level shifter into the clock generator. The whole-filter benches run the divider in Icarus through d_cosim. The clock path testbench (benches/clockpath.sp) runs it as transistors: `make setup` runs the stock flow on the divider and writes its routed netlist with tools/cells_spice.py as build/clkdiv_cells.spice, 32 standard cells in one subcircuit (no cell was dropped, because the flow's netlist holds no fill or decap cells). The level shifter and the generator follow it, with the filter's load on the phases as in the clocks testbench.
+The filter's clock comes from clkdiv (rtl/clkdiv.sv) on the kit's 1.2 V standard cells, through the level shifter (design/levelshift.spice) into the clock generator. The whole-filter benches run the divider's RTL through d_cosim and Verilator, whose output bridge drives the level shifter with 2 ns edges. They first ran it in Icarus, whose d_cosim shim deadlocked at the start of one run in about seventy (doc/notes/divider-cosim.md). The clock path testbench (benches/clockpath.sp) runs it as transistors: `make setup` runs the stock flow on the divider and writes its routed netlist with tools/cells_spice.py as build/clkdiv_cells.spice, 32 standard cells in one subcircuit. The level shifter and the generator follow it, with the filter's load on the phases as in the clocks testbench.
 
-The testbench powers up with rst_n held low over six clock edges. It then changes div four times, each time in another quarter of the clock period, and asserts rst_n three times: while clk/2 is high, while it is low and in the clk mode. The moments come from a seeded draw that the deck lists. The rows clock_path_p1 and clock_path_p2 hold the shortest high time of each phase, from the first whole phase after the power-up reset takes hold, to at least 45 us. In runs of `signoff sim signoff/filter.toml clockpath` on the clockpath branch before its commit, outside CI:
+The testbench powers up with rst_n held low over six clock edges. It then changes div four times, each time in another quarter of the clock period, and asserts rst_n three times: while clk/2 is high, while it is low and in the clk mode. The moments come from a seeded draw that the deck lists. The rows clock_path_p1 and clock_path_p2 hold the shortest high time of each phase, from the first whole phase after the power-up reset takes hold, to at least 45 us. The row clock_path_pulses holds the number of whole phase-1 pulses to the 24 that the RTL gives in Icarus for the same stimulus (tests/test_clockpath_sequence.py reads the stimulus from the deck), because a synchroniser that caught a wrong level would change the sequence without shortening a phase. The testbench carries 20 fF on every node, without which the divider's edges of tens of ps stopped two runs with a time step too small (doc/notes/clockpath-timestep.md).
 
-| Corner | p1, shortest high time | p2, shortest high time | Run time |
-|---|---|---|---|
-| tt | 49.691 us | 49.683 us | 4.5 min |
-| ss_cold | 49.700 us | 49.675 us | 4.6 min |
-| ff_hot | 49.697 us | 49.694 us | 3.8 min |
-
-The clocks testbench now drives the generator through the level shifter from a vdd_core clock with the 2 ns edges of the divider's output bridge. In `signoff sim signoff/filter.toml clocks` runs of the same tree, the gap was 228.9 ns (tt), 229.5 ns (ss_cold) and 221.0 ns (ff_hot), and the lead 48.8 ns, 48.0 ns and 48.6 ns, each the smaller of its two values. doc/notes/clockpath-timestep.md tells why the clock path testbench adds 10 fF on every node.
+The logic testbench (benches/clkdiv_tb.sv) checks the divider against a reference model of its behaviour, written apart from the RTL, over four seeds of 25,000 clock periods with div and rst_n changing at random moments, 1,169 of them within 5 ns of a clock edge. It counts every phase shorter than half a clock period, every wrong ratio, duty or level once a switch-over has had its latency (2.5 to 3.5 clock periods), and every unknown output after rst_n rises. It does not see the divider toggling in the clk mode, because the ports show the same waveform (doc/design_review.rst).
 
 ### The model
 
@@ -147,7 +168,7 @@ The review of the plan estimated that the damping fault moves the gain at 1 kHz 
 
 ## Commands
 
-`make response`, `make model`, `make test` and `make crossings` first set up what they need, so they also run on a fresh clone with HOME empty. They fail when ngspice, signoff, Icarus Verilog (iverilog, vvp), Yosys, OpenROAD or the kit under `$PDK_ROOT` (default /opt/pdk) is missing. They install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest and klayout) into a virtual environment in build/venv, whose bin/ goes first on PATH for the benches' own scripts too. They draw the array's layout, build/caparray.gds, compile the divider's RTL for d_cosim (build/clkdiv.vvp), and run the stock OpenROAD flow on the divider once its sources change, whose routed netlist tools/cells_spice.py turns into build/clkdiv_cells.spice for the clock path bench.
+`make response`, `make model`, `make test` and `make crossings` first set up what they need, so they also run on a fresh clone with HOME empty. They fail when ngspice, signoff, Icarus Verilog (iverilog, vvp), Verilator, Yosys, OpenROAD or the kit under `$PDK_ROOT` (default /opt/pdk) is missing. They install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest and klayout) into a virtual environment in build/venv, whose bin/ goes first on PATH for the benches' own scripts too. They draw the array's layout, build/caparray.gds, build the divider's RTL for d_cosim with Verilator (build/cosim/clkdiv_cosim.so), and run the stock OpenROAD flow on the divider once its sources change, whose routed netlist tools/cells_spice.py turns into build/clkdiv_cells.spice for the clock path bench.
 
 The typical response, the main job:
 
@@ -187,7 +208,7 @@ Every testbench that a locked row uses, except the two trim benches, and the lev
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 (with XSPICE and d_cosim), Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/filter.toml` runs every bench at the corners and mismatch samples that the locked rows name and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 (with XSPICE and d_cosim), Icarus Verilog 13, Verilator 5, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/filter.toml` runs every bench at the corners and mismatch samples that the locked rows name and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
 
 The kit's DRC deck, which the sign-off runs on every drawn block, checks LU.b (a substrate tie within 20 um of N+ active) and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. The project writes no script of its own for these rules, because it writes no check that the sign-off makes (doc/design_review.rst, Repairs after the first cut). The layout script draws wide-line spacing and any substrate ties correctly by construction.
 
@@ -198,7 +219,7 @@ The kit's DRC deck, which the sign-off runs on every drawn block, checks LU.b (a
 | rtl/ | clkdiv.sv, the clock divider |
 | flow/ | the stock OpenROAD flow's configuration and SDC for the divider, and run.sh, which runs it and times the routed result |
 | design/ | one SPICE subcircuit a block: ota, tgate, clockgen, levelshift, bias, trim, caparray (written by tools/caparray.py), ladder (the array and the integrators' switches), lowpass |
-| benches/ | ngspice testbenches, and the divider's Icarus testbench (clkdiv_tb.sv, run by clkdiv_logic.sh); include/filter_bench.inc holds the supplies, agnd, clock, reset and ADC load of the whole-filter benches, and include/clkdiv_cosim.spice the divider's d_cosim wrapper |
+| benches/ | ngspice testbenches, and the divider's Icarus testbench (clkdiv_tb.sv, run by clkdiv_logic.sh); include/filter_bench.inc holds the supplies, agnd, clock, reset and ADC load of the whole-filter benches, include/clkdiv_cosim.spice the divider's d_cosim wrapper and include/clkdiv_ports.sv its port vectors for Verilator |
 | haiku_ladder/ | Python: capacitor counts from the netlist, the ideal z-domain response, the z-domain model with its noise sources (model.py) and its bench (modelbench.py), the waveform reader, the DFT and Welch figures, the stability log check, the production trim search and the trim benches |
 | signoff/ | filter.toml, the locked filter.limits.toml, caparray.toml for the drawn array, and the pending list |
 | crossings/ | crossings.toml, the testbenches of the locked rows and the level shifter's at the five crossings of the ranges and the shifter's hard case, with bars 15% inside each limit (not run by CI) |

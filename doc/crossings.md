@@ -2,7 +2,7 @@
 
 ## Design
 
-The filter is specified from 3.0 to 3.6 V and from -40 to 85 C with any MOS, resistor and capacitor corner. The sign-off corners pair slow transistors with the low supply, the cold and the worst-case passives (ss_cold), and fast transistors with the high supply, the heat and the best-case passives (ff_hot). The architecture's section "Margin at every operating point" names five more crossings, each where one row binds, and we run every testbench that a locked row uses at each of them.
+The filter is specified from 3.0 to 3.6 V and from -40 to 85 C with any MOS, resistor and capacitor corner. The sign-off corners pair slow transistors with the low supply, the cold and the worst-case passives (ss_cold), and fast transistors with the high supply, the heat and the best-case passives (ff_hot). The architecture's section "Margin at every operating point" names five more crossings, each where one row binds, and its section "Second cutoff" a sixth, the level shifter's hard case. We run every testbench that a locked row uses, and the clock path's, at each of them.
 
 | Crossing | MOS | Supply | Temperature | res, cap, hbt | vdd_core | Binds |
 |---|---|---|---|---|---|---|
@@ -11,74 +11,71 @@ The filter is specified from 3.0 to 3.6 V and from -40 to 85 C with any MOS, res
 | ff_hot_low_vdd | ff | 3.0 V | 85 C | bcs | 1.32 V | headroom, leakage |
 | ff_hot_wcs | ff | 3.6 V | 85 C | wcs | 1.32 V | settling with the largest capacitors |
 | tt_hot_bcs | tt | 3.3 V | 85 C | bcs | 1.2 V | noise |
+| ss_cold_high_vdd | ss | 3.6 V | -40 C | wcs | 1.08 V | the level shifter's weakest pull-down against its strongest load |
 
-The configuration is crossings/crossings.toml. It is kept outside signoff/, so CI never runs it, and it does not include the locked limits, because included corners add up and tt, ss_cold and ff_hot would then run again. It has the same kind, kit, cells, SPICE options and extracted array as the filter's configuration. vdd_core is carried for the logic of the second cutoff, which is not built yet, so no testbench reads it.
+The configuration is crossings/crossings.toml. It is kept outside signoff/, so CI never runs it, and it does not include the locked limits, because included corners add up and tt, ss_cold and ff_hot would then run again. It has the same kind, kit, cells, SPICE options and extracted array as the filter's configuration. vdd_core feeds the divider's output bridge and the level shifter in every whole-filter testbench, and the divider's standard cells in the clock path testbench.
 
-Every bar lies 15% inside the limit of the row that it follows, 5 dB for a row in dB against a bound of tens of dB and 10 deg for a phase margin. The THD bar is -90 dB and the power bar 0.2 mW, against the specification's -60 dB and 0.5 mW. The trim and trim_steps testbenches are left out, because their rows are specified at 3.3 V and 27 C with mismatch samples at typical. passband_tt is a typical-corner row and is left out too. Every other testbench of the filter runs: response, thd, model, stability, startup, power and clocks, and the block testbenches tgate and trim_cell.
+Every bar lies 15% inside the limit of the row that it follows, 5 dB for a row in dB against a bound of tens of dB and 10 deg for a phase margin. The THD bar is -90 dB and the power bar 0.2 mW, against the specification's -60 dB and 0.5 mW. The shortest phases keep the filter's own 45 us bar, and the pulse count the RTL's 24. The trim and trim_steps testbenches are left out, because their rows are specified at 3.3 V and 27 C with mismatch samples at typical. passband_tt is a typical-corner row and is left out too. The div-2 response, the logic testbench and the flow are left out as well: the first has its rows at tt and ff_hot (the architecture's section "Second cutoff"), and the other two see no analog corner. Every other testbench of the filter runs: response, thd, model, stability, startup, power, clocks and clockpath, and the block testbenches tgate, trim_cell and levelshift.
 
 ## Run
 
-The results below come from `make crossings JOBS=7` (`signoff run crossings/crossings.toml -j 7`) on commit 2d59e11, run from the project's root on 2026-12-25 at 06:00 UTC. The array is the extracted layout of that commit. The verdict was SIGNOFF PASS, with every row inside its bar at every crossing. build/signoff/crossings/report.json lists every testbench and netlist that the run read.
+The results below come from `make crossings JOBS=4` (`signoff run crossings/crossings.toml -j 4`) on commit 24d35f2, run from the project's root on 2026-12-25 from 10:41 UTC. The circuit is the one of the clean-clone CI run that the README names. In this run the whole-filter testbenches ran the divider's RTL in Icarus, so the filter's clock started at 350 us. The later commits run the same RTL through Verilator, whose registers start at 0, and the clock starts at 50 us (doc/notes/divider-cosim.md). The crossings were not run again after that change, which moves no device of the circuit. The verdict was SIGNOFF PASS, with every row inside its bar at every crossing (30 of 30 items). build/signoff/crossings/report.json lists every testbench and netlist that the run read.
 
-The run made 45 runs, at most seven at a time, in 10.9 min of wall time and 4,364 s of CPU time (user and system, from /usr/bin/time), 73 core-minutes. Each run's span, from the first to the last file in its folder, added up by testbench over the five crossings:
+The run made 66 runs, at most four at a time, in 58.5 min of wall time and 11,336 s of CPU time (user and system, from /usr/bin/time), 189 core-minutes. The clean-clone CI run shared the machine's eight cores over its first 53 minutes, so the spans below are longer than the runs' own cost. For the cost on an idle machine see the README. Each run's span, from the first to the last file in its folder, added up by testbench over the six crossings:
 
-| Testbench | Span of one run | All five |
+| Testbench | Span of one run | All six |
 |---|---|---|
-| response | 264 to 341 s | 23.7 min |
-| thd | 251 to 345 s | 23.4 min |
-| model | 120 to 150 s | 10.8 min |
-| power | 98 to 134 s | 9.1 min |
-| trim_cell | 45 to 55 s | 4.2 min |
-| stability, startup, clocks, tgate | 0 to 10 s | 1.6 min |
+| response | 611 to 814 s | 68.7 min |
+| thd | 554 to 927 s | 68.3 min |
+| clockpath | 266 to 339 s | 30.1 min |
+| model | 227 to 297 s | 24.8 min |
+| power | 182 to 253 s | 21.0 min |
+| trim_cell | 54 to 72 s | 6.4 min |
+| stability, startup, clocks, tgate, levelshift | 1 to 18 s | 3.3 min |
 
 ## Results
 
-Each entry is the worst value at that crossing. The phase margins are the worse of the two phases, startup_time is the fast ramp (the slow ramp gives 0 us everywhere), and the clock figures agree within 0.2 ns between the two edges.
+Each entry is the worst value at that crossing. The phase margins are the worse of the two phases, startup_time is the fast ramp (the slow ramp gives 0 us everywhere), and the clock figures agree within 0.3 ns between the two edges.
 
-| Row | Bar | ss_cold_bcs | ss_hot_bcs | ff_hot_low_vdd | ff_hot_wcs | tt_hot_bcs |
-|---|---|---|---|---|---|---|
-| gain_1k | within 0.425 dB | 0.022 | 0.023 | 0.022 | 0.030 | 0.022 |
-| atten_2k5 | at least 30 dB | 31.73 | 31.71 | 31.73 | 31.56 | 31.73 |
-| atten_3k5 | at least 30 dB | 37.99 | 37.99 | 37.99 | 38.02 | 37.99 |
-| atten_4k5 | at least 30 dB | 33.86 | 33.86 | 33.86 | 33.84 | 33.86 |
-| thd | at most -90 dB | -90.69 | -95.81 | -97.79 | -96.33 | -93.97 |
-| noise | at most 127.5 uV | 96.04 | 120.60 | 119.87 | 107.37 | 120.28 |
-| model_agreement | within 0.255 dB | -0.023 | -0.025 | -0.023 | -0.032 | -0.024 |
-| ripple | at most 0.425 dB | 0.389 | 0.389 | 0.389 | 0.389 | 0.389 |
-| noise_estimate_agreement | within 4.25% | 0.02 | 0.01 | 0.01 | 0.01 | 0.01 |
-| error_gain_agreement | within 0.425 dB | 0.091 | 0.094 | 0.098 | 0.097 | 0.093 |
-| pm_ota1 | at least 65 deg | 83.6 | 80.3 | 81.2 | 84.1 | 81.0 |
-| pm_ota2 | at least 65 deg | 79.2 | 75.7 | 76.6 | 79.7 | 76.4 |
-| pm_ota3 | at least 65 deg | 84.3 | 81.3 | 82.1 | 84.6 | 81.9 |
-| ota_operating_point | within 42.5 mV | -0.003 | -0.003 | -0.002 | -0.002 | -0.002 |
-| stability_true_op | 1 | 1 | 1 | 1 | 1 | 1 |
-| startup_current | at least 0.575 uA | 0.995 | 1.318 | 1.292 | 1.010 | 1.322 |
-| startup_time | at most 85 us | 0.25 | 0.39 | 0.32 | 0.24 | 0.29 |
-| power | at most 0.2 mW | 0.100 | 0.125 | 0.124 | 0.125 | 0.141 |
-| clock_gap | 115 to 425 ns | 199.5 | 312.9 | 264.5 | 254.0 | 261.2 |
-| clock_lead | 23 to 85 ns | 43.9 to 44.0 | 67.8 to 68.0 | 59.2 to 59.3 | 52.7 to 52.9 | 56.7 to 57.0 |
-| switch_time_constant | at most 170 ns | 73.0 | 86.0 | 56.1 | 43.2 | 59.4 |
-| trim_lsb | reported | 5.22 fC | 5.19 fC | 5.20 fC | 7.52 fC | 5.72 fC |
+| Row | Bar | ss_cold_bcs | ss_hot_bcs | ff_hot_low_vdd | ff_hot_wcs | tt_hot_bcs | ss_cold_high_vdd |
+|---|---|---|---|---|---|---|---|
+| gain_1k | within 0.425 dB | 0.022 | 0.023 | 0.022 | 0.030 | 0.021 | 0.029 |
+| atten_2k5 | at least 30 dB | 31.73 | 31.71 | 31.73 | 31.57 | 31.73 | 31.58 |
+| atten_3k5 | at least 30 dB | 37.99 | 38.00 | 38.00 | 38.02 | 38.00 | 38.01 |
+| atten_4k5 | at least 30 dB | 33.86 | 33.86 | 33.86 | 33.84 | 33.86 | 33.84 |
+| thd | at most -90 dB | -91.92 | -97.90 | -99.88 | -99.43 | -99.50 | -98.20 |
+| noise | at most 127.5 uV | 96.04 | 120.60 | 119.90 | 107.40 | 120.30 | 86.24 |
+| model_agreement | within 0.255 dB | -0.022 | -0.024 | -0.022 | -0.030 | -0.022 | -0.031 |
+| ripple | at most 0.425 dB | 0.389 | 0.389 | 0.389 | 0.389 | 0.389 | 0.389 |
+| noise_estimate_agreement | within 4.25% | 0.02 | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 |
+| error_gain_agreement | within 0.425 dB | 0.086 | 0.091 | 0.088 | 0.090 | 0.087 | 0.103 |
+| pm_ota1 | at least 65 deg | 83.6 | 80.3 | 81.2 | 84.1 | 81.0 | 85.8 |
+| pm_ota2 | at least 65 deg | 79.2 | 75.8 | 76.6 | 79.7 | 76.4 | 82.3 |
+| pm_ota3 | at least 65 deg | 84.3 | 81.3 | 82.1 | 84.6 | 81.9 | 86.1 |
+| ota_operating_point | within 42.5 mV | -0.003 | -0.003 | -0.002 | -0.002 | -0.002 | -0.002 |
+| stability_true_op | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| startup_current | at least 0.575 uA | 0.996 | 1.318 | 1.292 | 1.010 | 1.322 | 0.777 |
+| startup_time | at most 85 us | 0.25 | 0.39 | 0.32 | 0.24 | 0.29 | 0.18 |
+| power | at most 0.2 mW | 0.100 | 0.125 | 0.124 | 0.125 | 0.141 | 0.104 |
+| clock_gap | 115 to 425 ns | 199.5 | 312.9 | 264.5 | 254.0 | 261.1 | 189.8 |
+| clock_lead | 23 to 85 ns | 43.9 to 44.1 | 67.8 to 67.9 | 59.1 to 59.3 | 52.7 to 52.9 | 56.7 to 57.0 | 38.8 to 38.9 |
+| switch_time_constant | at most 170 ns | 73.0 | 86.0 | 56.1 | 43.2 | 59.4 | 53.0 |
+| levelshift_delay_rise | at most 170 ns | 59.4 | 87.3 | 77.9 | 64.4 | 74.0 | 48.8 |
+| levelshift_delay_fall | at most 170 ns | 48.6 | 59.8 | 48.4 | 40.8 | 48.1 | 42.9 |
+| levelshift_duty | within 85 ns | -10.8 | -27.5 | -29.5 | -23.6 | -25.9 | -5.9 |
+| levelshift_rise | 3.45 to 25.5 ns | 11.9 | 18.6 | 18.0 | 15.9 | 17.1 | 10.7 |
+| levelshift_fall | 3.45 to 25.5 ns | 8.2 | 13.6 | 13.4 | 12.1 | 12.8 | 7.3 |
+| levelshift_static | at most 850 pA | 0.02 | 6.9 | 66.0 | 126.6 | 21.8 | 0.03 |
+| clock_path_p1 | at least 45 us | 49.72 | 49.55 | 49.61 | 49.64 | 49.62 | 49.74 |
+| clock_path_p2 | at least 45 us | 49.69 | 49.54 | 49.61 | 49.64 | 49.61 | 49.71 |
+| clock_path_pulses | 24 | 24 | 24 | 24 | 24 | 24 | 24 |
+| trim_lsb | reported | 5.22 fC | 5.19 fC | 5.20 fC | 7.52 fC | 5.72 fC | 7.54 fC |
 
-The nearest approach to a bar is the THD at ss_cold_bcs, 0.7 dB inside -90 dB and 30.7 dB inside the specification's -60 dB. It is a true second harmonic at -92.1 dBc, with every other bin of the output samples' spectrum at -101 dBc or lower. The noise comes next, 5.4% inside its bar at ss_hot_bcs.
-
-### Figures that no row judges
-
-| Testbench | Figure | ss_cold_bcs | ss_hot_bcs | ff_hot_low_vdd | ff_hot_wcs | tt_hot_bcs |
-|---|---|---|---|---|---|---|
-| model | noise_ktc_uvrms | 71.76 | 88.92 | 88.93 | 80.40 | 88.92 |
-| model | noise_ota_uvrms | 63.80 | 81.44 | 80.36 | 71.14 | 80.98 |
-| model | summing-node strays, fF | 414 to 548 | 423 to 557 | 426 to 560 | 408 to 552 | 415 to 550 |
-| stability | ugf, kHz, over the OTAs and phases | 67.8 to 131.9 | 64.9 to 124.4 | 67.1 to 129.2 | 47.2 to 91.6 | 67.1 to 128.9 |
-| clocks | start_error_v | 3.6e-10 | 3.0e-8 | 3.9e-7 | 8.4e-7 | 1.1e-7 |
-| clocks | phase1_us, phase2_us | 49.77, 49.72 | 49.63, 49.56 | 49.69, 49.63 | 49.70, 49.65 | 49.69, 49.63 |
-| clocks | clock_idd_ua | 0.157 | 0.167 | 0.183 | 0.272 | 0.200 |
-
-- kT/C and the OTAs add in power. kT/C is 88.9 uV at 85 C with bcs capacitors, as planned, and 80.4 uV with wcs.
-- The island strays stay inside the model's bound of 1 pF at every crossing.
-- ugf is the crossover of the loop gain. The lowest, 47.2 kHz at ff_hot_wcs, is a closed-loop time constant of 3.4 us, so a 49 us phase holds 14 time constants.
+The nearest approach to a bar is the THD at ss_cold_bcs, 1.9 dB inside -90 dB and 31.9 dB inside the specification's -60 dB. Its second harmonic (-92.2 dBc) is a true harmonic that stays in every window of the run (doc/notes/thd-settling.md). The noise comes next, 5.4% inside its bar at ss_hot_bcs.
 
 ## Notes
 
 - A first run on the working tree of commit ed5007b, with the OTA for margin but before its fast-start bypass and the clock generator's change, failed two bars: THD -81.3 dB at ff_hot_wcs and a lead of 94.5 ns at ss_hot_bcs. Their causes and fixes are in doc/notes/ota-noise-margin.md (start-up through the 10 Mohm filter) and doc/notes/clockgen-delay-sizing.md (lead capacitors). Its other rows met their bars, with the noise at 96.2 to 120.8 uV.
+- The run on commit 2d59e11, the last before the clock path, passed every bar at the first five crossings. Its nearest approach was the THD at ss_cold_bcs, -90.69 dB.
+- The run on commit 62f7613, with the clock path, failed the THD bar at ss_cold_high_vdd (-89.30 dB) and ss_cold_bcs (-89.51 dB), and the clock path testbench stopped at tt_hot_bcs with a time step too small. The distortion window now starts after 6 ms (doc/notes/thd-settling.md), and the clock path testbench has 20 fF on every node (doc/notes/clockpath-timestep.md).
 - The trim and trim_steps rows are not run at the crossings, for the reason given under Design.

@@ -18,4 +18,4 @@ The later windows agree within a few dB, the first does not. The second harmonic
 
 ## Fix
 
-The distortion bench now runs 16 ms and takes its 10 ms window after 6 ms (THD_SETTLE in haiku_ladder/post.py). The response bench keeps its 4 ms. Run at tt on commits 9296a7d and 3907cf2 side by side, its attenuations moved by at most 0.006 dB with the clock path, and its gain at 1 kHz by 0.0006 dB. The crossings and CI runs that the README names use the new window.
+The distortion bench now runs 16 ms and takes its 10 ms window after 6 ms (THD_SETTLE in haiku_ladder/post.py). The whole-filter benches later moved the divider from Icarus to Verilator (doc/notes/divider-cosim.md), and the clock starts at 50 us again. The window stays at 6 ms, because the residue was there before the clock path too: the design before it gave -90.69 dB at ss_cold_bcs over the 4 ms window. The response bench keeps its 4 ms. Run at tt on commits 9296a7d and 3907cf2 side by side, its attenuations moved by at most 0.006 dB with the clock path, and its gain at 1 kHz by 0.0006 dB. The crossings and CI runs that the README names use the new window.
