@@ -176,7 +176,7 @@ def modes_figure(spec):
     axes.set(xlim=(0, 5), ylim=(-60, 5), xlabel="Frequency (kHz)", ylabel="Gain (dB)",
              title="Magnitude response in both modes")
     axes.grid(True, linewidth=0.4, color="0.85")
-    axes.legend(loc="lower left", frameon=True, framealpha=0.9)
+    axes.legend(loc="upper right", frameon=True, framealpha=0.9)
     return figure
 
 

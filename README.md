@@ -40,16 +40,16 @@ The clock passes a divider on the kit's 1.2 V standard cells (rtl/clkdiv.sv, sup
 
 ## Results
 
-The figures come from `signoff run` inside `.ci/run` on a clean clone of commit 9e5157d (2026-12-25, 8 cores, empty HOME, the machine otherwise idle), where both configurations ended in SIGNOFF PASS. The capacitor array is drawn and every whole-filter and stability figure simulates its extracted netlist (Magic, capacitance only). The transistor blocks (ota, tgate, clockgen, levelshift, bias, trim) are not drawn, so they are simulated from their schematics with 10 fF of wiring on every node of the whole-filter benches, and signoff marks each row "met on the schematic". In every whole-filter bench the clock passes the divider's RTL (d_cosim, through Verilator), the level shifter and the generator, with rst_n held low for the first 430 us. The model's rows are computed by the z-domain model from block simulations of the same corner. Each row gives the worst value at each corner that it names; doc/datasheet.md gives every corner and sample of every row from the same run. Rows that are not met stand in `signoff/pending`; after this run none does, and the list is empty.
+The figures come from `signoff run` inside `.ci/run` on a clean clone of commit 875042c (2026-12-25, 8 cores, empty HOME, the machine otherwise idle), where both configurations ended in SIGNOFF PASS. The capacitor array is drawn and every whole-filter and stability figure simulates its extracted netlist (Magic, capacitance only). The transistor blocks (ota, tgate, clockgen, levelshift, bias, trim) are not drawn, so they are simulated from their schematics with 10 fF of wiring on every node of the whole-filter benches, and signoff marks each row "met on the schematic". In every whole-filter bench the clock passes the divider's RTL (d_cosim, through Verilator), the level shifter and the generator, with rst_n held low for the first 430 us. The model's rows are computed by the z-domain model from block simulations of the same corner. Each row gives the worst value at each corner that it names; doc/datasheet.md gives every corner and sample of every row from the same run. Rows that are not met stand in `signoff/pending`; after this run none does, and the list is empty.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | passband_tt, gain at 100 Hz | within 0.5 dB | -0.007 dB | | | met |
-| gain_1k, against the ideal response of the counts | within 0.5 dB | 0.025 dB | 0.031 dB | 0.021 dB | met, extracted array |
+| gain_1k, against the ideal response of the counts | within 0.5 dB | 0.026 dB | 0.032 dB | 0.021 dB | met, extracted array |
 | atten_2k5 | at least 25 dB | 31.65 dB | 31.54 dB | 31.75 dB | met |
-| atten_3k5 | at least 25 dB | 38.01 dB | 38.01 dB | 37.99 dB | met |
-| atten_4k5 | at least 25 dB | 33.85 dB | 33.83 dB | 33.87 dB | met |
-| thd, 1 Vpp at 200 Hz | at most -60 dB | | -99.0 dB | -103.5 dB | met |
+| atten_3k5 | at least 25 dB | 38.01 dB | 38.00 dB | 37.99 dB | met |
+| atten_4k5 | at least 25 dB | 33.85 dB | 33.83 dB | 33.86 dB | met |
+| thd, 1 Vpp at 200 Hz | at most -60 dB | | -97.2 dB | -103.1 dB | met |
 | offset_trimmed, 10 samples | within 3 mV | -0.39 to 0.78 mV | | | met |
 | offset_untrimmed, 10 samples | reported | -3.66 to 3.67 mV | | | reported |
 | noise to 5 kHz, the model's estimate from .noise | at most 150 uV | 102.51 uV | 86.26 uV | 120.00 uV | met, 20% inside at ff_hot |
@@ -59,15 +59,15 @@ The figures come from `signoff run` inside `.ci/run` on a clean clone of commit 
 | startup_current | at least 0.5 uA | 1.00 uA | 0.75 uA | 1.33 uA | met |
 | startup_time | at most 100 us | 0.28 us | 0.32 us | 0.20 us | met |
 | power | at most 0.5 mW | 0.112 mW | | | met |
-| model_agreement, model minus transistors at 1 kHz | within 0.3 dB | -0.025 dB | -0.031 dB | -0.021 dB | met |
+| model_agreement, model minus transistors at 1 kHz | within 0.3 dB | -0.027 dB | -0.033 dB | -0.023 dB | met |
 | ripple (stretch), model, worst of 200 mismatch draws | at most 0.5 dB | 0.389 dB | 0.389 dB | 0.389 dB | met (draw 181) |
 | ota_operating_point (project) | within 50 mV of agnd | -0.002 mV | -0.003 mV | -0.002 mV | met |
 | stability_true_op (project) | 1 in both phases | 1 | 1 | 1 | met |
 | model_strays (project), fixture strays outside 0 to 1 pF | 0 fF | 0 fF | 0 fF | 0 fF | met |
-| trim_steps (project) | within 2 mV | -0.054 to 0.015 mV | | | met |
+| trim_steps (project) | within 2 mV | -0.054 to 0.018 mV | | | met |
 | clock_gap (project), behind the level shifter | 100 to 500 ns | 229 ns | 230 ns | 221 ns | met |
 | noise_estimate_agreement (project), Welch against analytic | within 5% | 0.02% | 0.01% | 0.01% | met |
-| error_gain_agreement (project), tone at each OTA's input, worst OTA | within 0.5 dB | 0.080 dB | 0.095 dB | 0.082 dB | met |
+| error_gain_agreement (project), tone at each OTA's input, worst OTA | within 0.5 dB | 0.095 dB | 0.097 dB | 0.096 dB | met |
 | clock_lead (project), behind the level shifter | 20 to 100 ns | 49 ns | 48 ns | 49 ns | met |
 
 The untrimmed offsets differ from the runs before the clock path. The ten mismatch samples keep their seeds, but the level shifter's devices come first in the netlist and shift every later device's draw.
@@ -77,9 +77,9 @@ The untrimmed offsets differ from the runs before the clock path. The ten mismat
 | Row (project) | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | div2_gain_500, gain at 500 Hz with div high, against the ideal response of the counts at fs = 5 kHz | within 0.5 dB | 0.013 dB | | 0.010 dB | met |
-| div2_atten_1k25, against 50 Hz | at least 25 dB | 31.92 dB | | 31.96 dB | met |
-| div2_atten_1k75 | at least 25 dB | 37.92 dB | | 37.90 dB | met |
-| div2_atten_2k25 | at least 25 dB | 33.87 dB | | 33.86 dB | met |
+| div2_atten_1k25, against 50 Hz | at least 25 dB | 31.92 dB | | 31.97 dB | met |
+| div2_atten_1k75 | at least 25 dB | 37.93 dB | | 37.90 dB | met |
+| div2_atten_2k25 | at least 25 dB | 33.87 dB | | 33.87 dB | met |
 | clock_path_p1, shortest phase 1 through mode changes and resets | at least 45 us | 49.67 us | 49.69 us | 49.68 us | met |
 | clock_path_p2, shortest phase 2 | at least 45 us | 49.66 us | 49.65 us | 49.68 us | met |
 | clock_path_pulses, against the RTL's count for the same stimulus | 24 | 24 | 24 | 24 | met |
@@ -99,7 +99,7 @@ The margin rows (project) hold the same figures to tighter bars and all passed: 
 
 The THD is taken from a 10 ms window after 6 ms of settling. With the reset at power-up the filter's clock starts at 350 us, and over a window from 4 ms a decaying start-up residue read as harmonics and failed the -90 dB bar at two crossings (doc/notes/thd-settling.md).
 
-The design holds every row 15% inside its limit (5 dB for the attenuations, 10 deg for the phase margins, -90 dB for THD and 0.2 mW for power) at the three corners, where the margin rows gate it, and at the six crossings of the architecture's sections "Margin at every operating point" and "Second cutoff". doc/crossings.md holds the crossings' run on commit 24d35f2, whose circuit is the one of this run, and there every row met its bar (SIGNOFF PASS). The nearest approaches there are the THD at ss MOS, 3.0 V, -40 C with bcs passives, -91.9 dB, with a second harmonic at -92.2 dBc whose cause is not found yet (doc/notes/ota-noise-margin.md), and the noise at ss MOS, 3.0 V, 85 C with bcs passives, 120.6 uV.
+The design holds every row 15% inside its limit (5 dB for the attenuations, 10 deg for the phase margins, -90 dB for THD and 0.2 mW for power) at the three corners, where the margin rows gate it, and at the six crossings of the architecture's sections "Margin at every operating point" and "Second cutoff". doc/crossings.md holds the crossings' run on commit 24d35f2, whose circuit is the one of this run, and there every row met its bar (SIGNOFF PASS). That run had the divider in Icarus, so its filter clock started at 350 us; the change to Verilator came after it and was not run at the crossings. The nearest approaches there are the THD at ss MOS, 3.0 V, -40 C with bcs passives, -91.9 dB, with a second harmonic at -92.2 dBc whose cause is not found yet (doc/notes/ota-noise-margin.md), and the noise at ss MOS, 3.0 V, 85 C with bcs passives, 120.6 uV.
 
 ### Capacitor array
 
@@ -128,43 +128,48 @@ haiku_ladder/model.py is the ladder's charge balance with each capacitor's count
 
 ## Simulation cost
 
-Every bench runs its simulations one after another, and signoff runs one run folder a worker. The times below are from the same clean-clone run, each the span from the first to the last file written in a run folder. Each ngspice run is one thread, so a run's span is its core time, or a little more where it waited for a core; the sum of the table is 96 core-minutes against the 81 of the whole run.
+Every bench runs its simulations one after another, and signoff runs one run folder a worker. The times below are from the clean-clone run of commit 875042c, each the span from the first to the last file written in a run folder. Each ngspice run is one thread, so a run's span is its core time, or a little more where it waited for a core; the sum of the table is 142 core-minutes against the 143 of the whole run.
 
 | Bench | Runs | Simulated ms each | Time of one run | Core-minutes |
 |---|---|---|---|---|
-| response | 3 | 14 | 5.6 min (tt), 7.0 min (ss_cold), 5.0 min (ff_hot) | 17.5 |
-| thd | 2 | 14 | 7.1 min (ss_cold), 5.2 min (ff_hot) | 12.2 |
-| power | 1 | 5 | 1.8 min | 1.8 |
-| trim | 10 | 8 (4 + 1 at code 0, 2 + 1 at the chosen code) | 2.9 to 3.3 min | 31.5 |
-| trim_steps | 1 | 23 (4 + 1, then 2 + 1 for each of six codes) | 9.3 min | 9.3 |
-| model | 3 | 5, after the block and closed-loop decks | 2.5 min (tt), 3.0 min (ss_cold), 2.1 min (ff_hot) | 7.5 |
-| stability | 3 | | 7 to 10 s | 0.4 |
-| startup | 3 | | 2 to 3 s | 0.1 |
-| clocks | 3 | 0.2 | 7 to 9 s | 0.4 |
-| planted faults of the filter | 7 | | damping_phase 12.3 min over its three corners, the other six 2.9 min in all | 15.2 |
-| array: DRC, LVS, extraction, ratios, coupling and its layout fault | 1 | | 11 s (the step times in its log) | 0.2 |
+| response | 3 | 14 | 6.8 min (tt), 8.2 min (ss_cold), 6.1 min (ff_hot) | 21.0 |
+| response_div2 | 2 | 28.5 | 7.3 min (tt), 6.6 min (ff_hot) | 14.0 |
+| thd | 2 | 16 | 9.4 min (ss_cold), 7.1 min (ff_hot) | 16.5 |
+| power | 1 | 5 | 2.6 min | 2.6 |
+| trim | 10 | 8 (4 + 1 at code 0, 2 + 1 at the chosen code) | 3.7 to 4.6 min | 41.1 |
+| trim_steps | 1 | 23 (4 + 1, then 2 + 1 for each of six codes) | 12.2 min | 12.2 |
+| model | 3 | 5, after the block and closed-loop decks | 3.4 min (tt), 3.9 min (ss_cold), 3.0 min (ff_hot) | 10.2 |
+| clockpath | 3 | 3.75, the divider on standard cells | 3.6 min (tt), 4.3 min (ss_cold), 3.3 min (ff_hot) | 11.2 |
+| stability, startup, clocks, levelshift | 12 | | 2 to 13 s | 1.2 |
+| flow (stock OpenROAD flow and timing at two corners) | 1 | | 45 s | 0.8 |
+| logic (Icarus, four seeds) | 1 | | 2 s | 0.0 |
+| planted faults of the filter | 8 | | damping_phase 8.5 min over its three corners, the other seven 2.1 min in all | 10.6 |
+| array: DRC, LVS, extraction, ratios, coupling and its layout fault | 1 | | 11 s | 0.2 |
 
-The whole `.ci/run` used 81 core-minutes (4,883 s of user and system time, from /usr/bin/time) of the 160 that CI may use, and took 25.2 min on 8 cores. The damping_phase fault runs the model bench's whole-filter transient at each corner, because a stray outside its bounds now fails the row model_strays and the bench goes on (doc/notes/model-stray-bounds.md). One simulated ms of the whole filter costs 21 to 30 core-seconds with the extracted array (21 for the ff_hot response, 30 for the ss_cold distortion run), against 64 to 116 on the first cut. The levers were each checked against the tt response (doc/notes/filter-transient-nan.md):
-- 10 um logic devices in the clock generator and the trim, whose slow edges let the transient run at reltol 1e-3 without stops, at 0.4 times the time points of 1e-4;
-- multi-finger OTA devices in place of parallel copies (12% less time);
-- the power average over one input period after 4 ms of settling;
-- the trim codes continued in one transient after the first 4 ms.
+`make setup` adds about 1.5 core-minutes in CI: the stock flow once more for the clock path's netlist, Verilator's build of the divider, and the array's layout.
 
-The crossings (`make crossings`, outside CI) used 73 core-minutes in their run on commit 2d59e11 (doc/crossings.md).
+The whole `.ci/run` used 143 core-minutes (8,589 s of user and system time, from /usr/bin/time) of the 160 that CI may use, and took 32.7 min on 8 cores. The clean-clone run of 582f9a5, before the second cutoff, used 81. The new benches (response_div2, clockpath, flow, logic, levelshift) take 26 core-minutes, and the longer distortion window about 2. The rest is the clock path in every whole-filter bench: one simulated ms of the response at tt costs 29 core-seconds in this run against 24 in the run of 582f9a5. Run side by side on the same machine, the response at tt took 396 s on commit 9296a7d and 504 s on commit 3907cf2, with the divider in Icarus. Two causes were measured on the power bench at tt (doc/notes/divider-cosim.md and doc/notes/levelshift-sizing.md):
+- ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present, which made the run 2.4 times longer; every whole-filter deck sets `xtrtol=7` back;
+- the level shifter's stages add about 20% to the time points and Newton iterations. Slower internal edges did not help, because each of its transitions takes about ten steps however slow it is.
+
+With 17 core-minutes left of the 160, the drawn OTA's extraction (about +12% a whole-filter run by the plan's estimate) will not fit without moving some runs to a make target.
+
+The crossings (`make crossings`, outside CI) used 189 core-minutes in their run on commit 24d35f2, which shared the machine with a clean-clone CI run (doc/crossings.md).
 
 ## Planted faults
 
-Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project; its first lines say that it is a deliberate test bug. All eight were caught in the clean-clone run.
+Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project; its first lines say that it is a deliberate test bug. All nine were caught in the clean-clone run of 875042c.
 
 | Fault | Must fail | Last run |
 |---|---|---|
 | Miller capacitor returned to vss, one run for each OTA | pm_ota1, pm_ota2, pm_ota3 | caught: 34.6 to 48.7, 38.4 to 47.3 and 37.0 to 47.2 deg over the corners and phases |
 | Start-up device's gate tied to vss, one run for each row | startup_current, startup_time | caught: 3.4e-7 to 4.6e-5 uA, 301 to 1199 us |
-| NOR cross-coupling taken before the delay chains | clock_gap | caught: -31.3 to -0.1 ns |
-| Integrator 3's damping capacitor on the phase-2 switches | model_agreement | caught: -13.85 to -12.31 dB over the three corners |
+| NOR cross-coupling taken before the delay chains | clock_gap | caught: -31.2 to -0.4 ns |
+| Integrator 3's damping capacitor on the phase-2 switches | model_agreement | caught: -13.60 to -12.33 dB over the three corners |
+| div applied to the divider's select without its synchronisers and low-phase gating | logic_failures | caught: 14,718 failures over the four seeds |
 | One unit of C32 drawn on the nets of C23 by the layout script | the array's LVS | caught: C23 is 1,393 um2 of MIM in the layout against 1,306 in the schematic, C32 2,089 against 2,176 |
 
-The review of the plan estimated that the damping fault moves the gain at 1 kHz by about 2.3 dB. With the wrong phase the damping charge returns with the wrong sign, so integrator 3 is undamped rather than damped half a period late, and the transistors' gain at 1 kHz rises 12 to 14 dB above the model's. The same fault also fails model_strays: a single run of the model bench at tt with the patch applied read 6,305 fF of excess over the strays' bounds.
+The review of the plan estimated that the damping fault moves the gain at 1 kHz by about 2.3 dB. With the wrong phase the damping charge returns with the wrong sign, so integrator 3 is undamped rather than damped half a period late, and the transistors' gain at 1 kHz rises 12 to 14 dB above the model's. The same fault also fails model_strays: a single run of the model bench at tt with the patch applied read 6,305 fF of excess over the strays' bounds. Other wrong dividers tried on the logic testbench, and the one it misses, are listed in doc/design_review.rst.
 
 ## Commands
 
@@ -196,13 +201,13 @@ The tests, as CI runs them (pytest, then `signoff run` on every configuration in
 
 The datasheet's plots, from a finished `signoff run signoff/filter.toml`, each carrying the name of that run:
 
-    make plots RUN="clean-clone CI run of 582f9a5"
+    make plots RUN="clean-clone CI run of 875042c"
 
 The table of electrical characteristics in doc/datasheet.md, from the same run:
 
     python3 tools/characteristics.py build/signoff/filter/spec/values.csv
 
-Every testbench that a locked row uses, except the two trim benches, and the level shifter's testbench, at the five crossings of the supply, temperature and passive ranges and at the level shifter's hard case (ss MOS, 3.6 V, -40 C, vdd_core 1.08 V), outside CI, with the results in doc/crossings.md (JOBS sets how many runs share the cores, 2 by default):
+Every testbench that a locked row uses, except the two trim benches, and the level shifter's and the clock path's testbenches, at the five crossings of the supply, temperature and passive ranges and at the level shifter's hard case (ss MOS, 3.6 V, -40 C, vdd_core 1.08 V), outside CI, with the results in doc/crossings.md (JOBS sets how many runs share the cores, 2 by default):
 
     make crossings JOBS=2
 
