@@ -68,9 +68,14 @@ def clockpath_figures(table, start=CLOCKPATH_START, stop=CLOCKPATH_STOP):
     return figures
 
 
+def tone_gains_db(samples, bins):
+    """{name: gain in dB} of each input tone, from the output samples' bin of that tone."""
+    return {name: 20 * math.log10(spectrum.tone_amplitude(samples, index) / TONE_AMPLITUDE)
+            for name, index in bins.items()}
+
+
 def response_figures(samples, counts):
-    gains = {name: 20 * math.log10(spectrum.tone_amplitude(samples, index) / TONE_AMPLITUDE)
-             for name, index in TONE_BINS.items()}
+    gains = tone_gains_db(samples, TONE_BINS)
     ideal_1k = float(zdomain.gain_db(counts, [1000])[0])
     return {
         "gain_100_db": gains["100"],
@@ -94,8 +99,7 @@ def divided_samples(run_dir):
 
 
 def divided_response_figures(samples, counts):
-    gains = {name: 20 * math.log10(spectrum.tone_amplitude(samples, index) / TONE_AMPLITUDE)
-             for name, index in DIVIDED_TONE_BINS.items()}
+    gains = tone_gains_db(samples, DIVIDED_TONE_BINS)
     ideal_500 = float(zdomain.gain_db(counts, [500], DIVIDED_CLOCK_HZ)[0])
     return {
         "gain_50_db": gains["50"],

@@ -87,8 +87,7 @@ def read_columns(path, columns):
 def tone_gains(run_dir):
     samples = post.output_samples(run_dir)
     frequencies = np.array([index * BIN_HZ for index in post.TONE_BINS.values()])
-    gains = np.array([20 * math.log10(spectrum.tone_amplitude(samples, index) / post.TONE_AMPLITUDE)
-                      for index in post.TONE_BINS.values()])
+    gains = np.array(list(post.tone_gains_db(samples, post.TONE_BINS).values()))
     return frequencies, gains
 
 
@@ -153,8 +152,7 @@ def divided_tone_gains(run_dir):
     samples = post.divided_samples(run_dir)
     bin_hz = post.DIVIDED_CLOCK_HZ / post.SAMPLES
     frequencies = np.array([index * bin_hz for index in post.DIVIDED_TONE_BINS.values()])
-    gains = np.array([20 * math.log10(spectrum.tone_amplitude(samples, index) / post.TONE_AMPLITUDE)
-                      for index in post.DIVIDED_TONE_BINS.values()])
+    gains = np.array(list(post.tone_gains_db(samples, post.DIVIDED_TONE_BINS).values()))
     return frequencies, gains
 
 
