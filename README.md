@@ -99,7 +99,7 @@ The margin rows (project) hold the same figures to tighter bars and all passed: 
 
 The THD is taken from a 10 ms window after 6 ms of settling. With the reset at power-up the filter's clock starts at 350 us, and over a window from 4 ms a decaying start-up residue read as harmonics and failed the -90 dB bar at two crossings (doc/notes/thd-settling.md).
 
-The design holds every row 15% inside its limit (5 dB for the attenuations, 10 deg for the phase margins, -90 dB for THD and 0.2 mW for power) at the three corners, where the margin rows gate it, and at the six crossings of the architecture's sections "Margin at every operating point" and "Second cutoff". doc/crossings.md holds the crossings' run on commit 24d35f2, whose circuit is the one of this run, and there every row met its bar (SIGNOFF PASS). That run had the divider in Icarus, so its filter clock started at 350 us; the change to Verilator came after it and was not run at the crossings. The nearest approaches there are the THD at ss MOS, 3.0 V, -40 C with bcs passives, -91.9 dB, with a second harmonic at -92.2 dBc whose cause is not found yet (doc/notes/ota-noise-margin.md), and the noise at ss MOS, 3.0 V, 85 C with bcs passives, 120.6 uV.
+The design holds every row 15% inside its limit (5 dB for the attenuations, 10 deg for the phase margins, -90 dB for THD and 0.2 mW for power) at the three corners, where the margin rows gate it, and at the six crossings of the architecture's sections "Margin at every operating point" and "Second cutoff". doc/crossings.md holds the crossings' run on commit 6493f57, whose circuit and testbenches are those of this run, and there every row met its bar (SIGNOFF PASS). The nearest approaches there are the THD at ss MOS, 3.0 V, -40 C with bcs passives, -92.6 dB, with a second harmonic at -94.1 dBc whose cause is not found yet (doc/notes/ota-noise-margin.md), and the noise at ss MOS, 3.0 V, 85 C with bcs passives, 120.6 uV.
 
 ### Capacitor array
 
@@ -154,7 +154,7 @@ The whole `.ci/run` used 143 core-minutes (8,589 s of user and system time, from
 
 With 17 core-minutes left of the 160, the drawn OTA's extraction (about +12% a whole-filter run by the plan's estimate) will not fit without moving some runs to a make target.
 
-The crossings (`make crossings`, outside CI) used 189 core-minutes in their run on commit 24d35f2, which shared the machine with a clean-clone CI run (doc/crossings.md).
+The crossings (`make crossings`, outside CI) used 142 core-minutes in their run on commit 6493f57 (doc/crossings.md).
 
 ## Planted faults
 

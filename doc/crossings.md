@@ -19,19 +19,19 @@ Every bar lies 15% inside the limit of the row that it follows, 5 dB for a row i
 
 ## Run
 
-The results below come from `make crossings JOBS=4` (`signoff run crossings/crossings.toml -j 4`) on commit 24d35f2, run from the project's root on 2026-12-25 from 10:41 UTC. The circuit is the one of the clean-clone CI run that the README names. In this run the whole-filter testbenches ran the divider's RTL in Icarus, so the filter's clock started at 350 us. The later commits run the same RTL through Verilator, whose registers start at 0, and the clock starts at 50 us (doc/notes/divider-cosim.md). The crossings were not run again after that change, which moves no device of the circuit. The verdict was SIGNOFF PASS, with every row inside its bar at every crossing (30 of 30 items). build/signoff/crossings/report.json lists every testbench and netlist that the run read.
+The results below come from `make crossings JOBS=7` (`signoff run crossings/crossings.toml -j 7`), run from the project's root on 2026-12-25 from 12:56 UTC. It started on commit 331d819, and in its first minute the tree moved to 6493f57, whose one change gives the response testbenches' post a shared reader of the tones' gains and changes no figure. The circuit and the testbenches are those of the clean-clone CI run that the README names, with the divider's RTL through Verilator. The verdict was SIGNOFF PASS, with every row inside its bar at every crossing (30 of 30 items). build/signoff/crossings/report.json lists every testbench and netlist that the run read.
 
-The run made 66 runs, at most four at a time, in 58.5 min of wall time and 11,336 s of CPU time (user and system, from /usr/bin/time), 189 core-minutes. The clean-clone CI run shared the machine's eight cores over its first 53 minutes, so the spans below are longer than the runs' own cost. For the cost on an idle machine see the README. Each run's span, from the first to the last file in its folder, added up by testbench over the six crossings:
+The run made 66 runs, at most seven at a time on an otherwise idle machine, in 21.7 min of wall time and 8,513 s of CPU time (user and system, from /usr/bin/time), 142 core-minutes. Each run's span, from the first to the last file in its folder, added up by testbench over the six crossings:
 
 | Testbench | Span of one run | All six |
 |---|---|---|
-| response | 611 to 814 s | 68.7 min |
-| thd | 554 to 927 s | 68.3 min |
-| clockpath | 266 to 339 s | 30.1 min |
-| model | 227 to 297 s | 24.8 min |
-| power | 182 to 253 s | 21.0 min |
-| trim_cell | 54 to 72 s | 6.4 min |
-| stability, startup, clocks, tgate, levelshift | 1 to 18 s | 3.3 min |
+| thd | 391 to 513 s | 43.6 min |
+| response | 354 to 463 s | 38.9 min |
+| clockpath | 195 to 246 s | 21.6 min |
+| model | 153 to 202 s | 17.2 min |
+| power | 117 to 162 s | 13.4 min |
+| trim_cell | 38 to 65 s | 4.8 min |
+| stability, startup, clocks, tgate, levelshift | 0 to 11 s | 2.4 min |
 
 ## Results
 
@@ -39,16 +39,16 @@ Each entry is the worst value at that crossing. The phase margins are the worse 
 
 | Row | Bar | ss_cold_bcs | ss_hot_bcs | ff_hot_low_vdd | ff_hot_wcs | tt_hot_bcs | ss_cold_high_vdd |
 |---|---|---|---|---|---|---|---|
-| gain_1k | within 0.425 dB | 0.022 | 0.023 | 0.022 | 0.030 | 0.021 | 0.029 |
+| gain_1k | within 0.425 dB | 0.022 | 0.023 | 0.022 | 0.030 | 0.022 | 0.030 |
 | atten_2k5 | at least 30 dB | 31.73 | 31.71 | 31.73 | 31.57 | 31.73 | 31.58 |
-| atten_3k5 | at least 30 dB | 37.99 | 38.00 | 38.00 | 38.02 | 38.00 | 38.01 |
+| atten_3k5 | at least 30 dB | 37.99 | 37.99 | 37.99 | 38.01 | 37.99 | 38.00 |
 | atten_4k5 | at least 30 dB | 33.86 | 33.86 | 33.86 | 33.84 | 33.86 | 33.84 |
-| thd | at most -90 dB | -91.92 | -97.90 | -99.88 | -99.43 | -99.50 | -98.20 |
+| thd | at most -90 dB | -92.60 | -98.18 | -98.98 | -99.44 | -101.10 | -97.50 |
 | noise | at most 127.5 uV | 96.04 | 120.60 | 119.90 | 107.40 | 120.30 | 86.24 |
-| model_agreement | within 0.255 dB | -0.022 | -0.024 | -0.022 | -0.030 | -0.022 | -0.031 |
+| model_agreement | within 0.255 dB | -0.023 | -0.025 | -0.024 | -0.031 | -0.024 | -0.032 |
 | ripple | at most 0.425 dB | 0.389 | 0.389 | 0.389 | 0.389 | 0.389 | 0.389 |
 | noise_estimate_agreement | within 4.25% | 0.02 | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 |
-| error_gain_agreement | within 0.425 dB | 0.086 | 0.091 | 0.088 | 0.090 | 0.087 | 0.103 |
+| error_gain_agreement | within 0.425 dB | 0.087 | 0.096 | 0.098 | 0.095 | 0.095 | 0.101 |
 | pm_ota1 | at least 65 deg | 83.6 | 80.3 | 81.2 | 84.1 | 81.0 | 85.8 |
 | pm_ota2 | at least 65 deg | 79.2 | 75.8 | 76.6 | 79.7 | 76.4 | 82.3 |
 | pm_ota3 | at least 65 deg | 84.3 | 81.3 | 82.1 | 84.6 | 81.9 | 86.1 |
@@ -71,11 +71,12 @@ Each entry is the worst value at that crossing. The phase margins are the worse 
 | clock_path_pulses | 24 | 24 | 24 | 24 | 24 | 24 | 24 |
 | trim_lsb | reported | 5.22 fC | 5.19 fC | 5.20 fC | 7.52 fC | 5.72 fC | 7.54 fC |
 
-The nearest approach to a bar is the THD at ss_cold_bcs, 1.9 dB inside -90 dB and 31.9 dB inside the specification's -60 dB. Its second harmonic (-92.2 dBc) is a true harmonic that stays in every window of the run (doc/notes/thd-settling.md). The noise comes next, 5.4% inside its bar at ss_hot_bcs.
+The nearest approach to a bar is the THD at ss_cold_bcs, 2.6 dB inside -90 dB and 32.6 dB inside the specification's -60 dB. Its second harmonic (-94.1 dBc over the 6 ms window) is a true harmonic, which in the run on 24d35f2 stayed in every window of the record (doc/notes/thd-settling.md). The noise comes next, 5.4% inside its bar at ss_hot_bcs.
 
 ## Notes
 
 - A first run on the working tree of commit ed5007b, with the OTA for margin but before its fast-start bypass and the clock generator's change, failed two bars: THD -81.3 dB at ff_hot_wcs and a lead of 94.5 ns at ss_hot_bcs. Their causes and fixes are in doc/notes/ota-noise-margin.md (start-up through the 10 Mohm filter) and doc/notes/clockgen-delay-sizing.md (lead capacitors). Its other rows met their bars, with the noise at 96.2 to 120.8 uV.
 - The run on commit 2d59e11, the last before the clock path, passed every bar at the first five crossings. Its nearest approach was the THD at ss_cold_bcs, -90.69 dB.
 - The run on commit 62f7613, with the clock path, failed the THD bar at ss_cold_high_vdd (-89.30 dB) and ss_cold_bcs (-89.51 dB), and the clock path testbench stopped at tt_hot_bcs with a time step too small. The distortion window now starts after 6 ms (doc/notes/thd-settling.md), and the clock path testbench has 20 fF on every node (doc/notes/clockpath-timestep.md).
+- The run on commit 24d35f2, with the divider's RTL in Icarus and the filter's clock from 350 us, also passed every bar (SIGNOFF PASS, 189 core-minutes while it shared the machine with a clean-clone CI run). Its THD ran from -91.92 dB (ss_cold_bcs) to -99.88 dB. Every other row agreed with this run within 0.01 dB, 0.01 uV and 0.1 deg, and the clock, level shifter and clock path rows exactly.
 - The trim and trim_steps rows are not run at the crossings, for the reason given under Design.
