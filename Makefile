@@ -86,8 +86,8 @@ layout: build/caparray.gds
 build/caparray.gds: tools/caparray_layout.py design/caparray.spice haiku_ladder/netlist.py | $(VENV)/installed
 	$(PYTHON) tools/caparray_layout.py $@
 
-doc/caparray.png: build/caparray.gds tools/caparray_plot.py | $(VENV)/installed
-	$(PYTHON) tools/caparray_plot.py $< --output $@
+doc/caparray.png: build/caparray.gds tools/layout_plot.py | $(VENV)/installed
+	$(PYTHON) tools/layout_plot.py $< --output $@
 
 caparray: design/caparray.spice
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Render build/caparray.gds to doc/caparray.png with KLayout's own layout view."""
+"""Render a drawn block's GDS to a PNG for the documents with KLayout's own layout view."""
 
 import argparse
 import os
@@ -10,8 +10,8 @@ from pathlib import Path
 import klayout.lay as lay
 
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-SHOWN = {"MIM.drawing", "Metal3.drawing", "Metal4.drawing", "Metal5.drawing", "TopMetal1.drawing",
-         "Metal3.text", "TopMetal1.text"}
+ARRAY_LAYERS = ["MIM.drawing", "Metal3.drawing", "Metal4.drawing", "Metal5.drawing", "TopMetal1.drawing",
+                "Metal3.text", "TopMetal1.text"]
 MARGIN = 6.0  # um
 
 
@@ -24,23 +24,26 @@ def stamp(path, source):
     # KLayout writes no text chunks, so the generator is named after the header here.
     image = Path(path).read_bytes()
     header_end = 8 + 8 + struct.unpack(">I", image[8:12])[0] + 4
-    chunks = text_chunk("Software", "tools/caparray_plot.py with KLayout")
+    chunks = text_chunk("Software", "tools/layout_plot.py with KLayout")
     chunks += text_chunk("Description", f"Generated from {source}; do not edit.")
     Path(path).write_bytes(image[:header_end] + chunks + image[header_end:])
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("layout", nargs="?", default="build/caparray.gds")
-    parser.add_argument("--output", default="doc/caparray.png")
+    parser.add_argument("layout")
+    parser.add_argument("--output", required=True)
+    parser.add_argument("--layers", nargs="+", default=ARRAY_LAYERS,
+                        help="layer names of the kit's layer properties that are shown")
     parser.add_argument("--width", type=int, default=1200)
     args = parser.parse_args()
 
+    shown = set(args.layers)
     view = lay.LayoutView()
     view.load_layout(args.layout, True)
     view.load_layer_props(str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LAYER_PROPERTIES))
     for layer in view.each_layer():
-        layer.visible = layer.name in SHOWN
+        layer.visible = layer.name in shown
     view.max_hier()
     view.zoom_fit()
 

@@ -103,7 +103,7 @@ The design holds every row 15% inside its limit (5 dB for the attenuations, 10 d
 
 ### Capacitor array
 
-The array (design/caparray.spice, 230 units of 132 fF in three common-centroid groups with a ring of dummies) is drawn by tools/caparray_layout.py into build/caparray.gds, which `make layout` builds and no commit holds. Every column of a group carries one top-plate net, so no summing-node or top-plate track crosses a unit of another net (doc/notes/caparray-summing-node-coupling.md). doc/caparray.png shows it, rendered by tools/caparray_plot.py. signoff/caparray.toml judges it alone, and in the same run it passed (SIGNOFF PASS):
+The array (design/caparray.spice, 230 units of 132 fF in three common-centroid groups with a ring of dummies) is drawn by tools/caparray_layout.py into build/caparray.gds, which `make layout` builds and no commit holds. Every column of a group carries one top-plate net, so no summing-node or top-plate track crosses a unit of another net (doc/notes/caparray-summing-node-coupling.md). doc/caparray.png shows it, rendered by tools/layout_plot.py. signoff/caparray.toml judges it alone, and in the same run it passed (SIGNOFF PASS):
 
 | Check | Result |
 |---|---|

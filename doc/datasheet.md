@@ -287,4 +287,4 @@ The output offset of each of the ten mismatch samples at 3.3 V and 27 C, before 
 
 ![Capacitor array layout](caparray.png)
 
-The drawn capacitor array, 230 units of 132 fF in three common-centroid groups with a ring of dummies, rendered by tools/caparray_plot.py from build/caparray.gds.
+The drawn capacitor array, 230 units of 132 fF in three common-centroid groups with a ring of dummies, rendered by tools/layout_plot.py from build/caparray.gds.
