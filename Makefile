@@ -81,13 +81,21 @@ build/clkdiv_cells.spice: $(FLOW_RESULTS)/6_final.v tools/cells_spice.py
 	python3 tools/cells_spice.py $< --ports clk rst_n div clk_out --output $@
 
 # LAYOUT
-layout: build/caparray.gds
+layout: build/caparray.gds build/tgate.gds
 
 build/caparray.gds: tools/caparray_layout.py design/caparray.spice haiku_ladder/netlist.py | $(VENV)/installed
 	$(PYTHON) tools/caparray_layout.py $@
 
 doc/caparray.png: build/caparray.gds tools/layout_plot.py | $(VENV)/installed
 	$(PYTHON) tools/layout_plot.py $< --output $@
+
+build/tgate.gds: tools/tgate_layout.py | $(VENV)/installed
+	$(PYTHON) tools/tgate_layout.py $@
+
+TGATE_LAYERS := NWell.drawing pSD.drawing Activ.drawing GatPoly.drawing Cont.drawing Metal1.drawing Metal1.text
+
+doc/tgate.png: build/tgate.gds tools/layout_plot.py | $(VENV)/installed
+	$(PYTHON) tools/layout_plot.py $< --output $@ --layers $(TGATE_LAYERS) --width 360 --margin 0.5
 
 caparray: design/caparray.spice
 

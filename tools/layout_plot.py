@@ -12,7 +12,6 @@ import klayout.lay as lay
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 ARRAY_LAYERS = ["MIM.drawing", "Metal3.drawing", "Metal4.drawing", "Metal5.drawing", "TopMetal1.drawing",
                 "Metal3.text", "TopMetal1.text"]
-MARGIN = 6.0  # um
 
 
 def text_chunk(key, value):
@@ -36,6 +35,7 @@ def main():
     parser.add_argument("--layers", nargs="+", default=ARRAY_LAYERS,
                         help="layer names of the kit's layer properties that are shown")
     parser.add_argument("--width", type=int, default=1200)
+    parser.add_argument("--margin", type=float, default=6.0, help="um around the cell")
     args = parser.parse_args()
 
     shown = set(args.layers)
@@ -48,7 +48,7 @@ def main():
     view.zoom_fit()
 
     # A margin keeps the labels on the straps at the cell's top edge in the picture
-    box = view.active_cellview().cell.dbbox().enlarged(MARGIN, MARGIN)
+    box = view.active_cellview().cell.dbbox().enlarged(args.margin, args.margin)
     height = int(args.width * box.height() / box.width()) + 1
     options = {"width": args.width, "height": height, "linewidth": 0, "oversampling": 1, "resolution": 0,
                "target": box, "monochrome": False}
