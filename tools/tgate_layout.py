@@ -106,6 +106,7 @@ def draw():
     # GATE CONTACTS
     # on is taken below the NMOS and onb above the PMOS, each a Metal1 space past a and b.
     bars = {"on": nmos_activ.bottom - METAL1_SPACE - GATE_BAR, "onb": pmos_activ.top + METAL1_SPACE}
+    polys = {}
     for name, bottom in bars.items():
         middle = bottom + GATE_BAR / 2
         contact = db.DBox(centre - CONTACT / 2, middle - CONTACT / 2, centre + CONTACT / 2, middle + CONTACT / 2)
@@ -121,15 +122,13 @@ def draw():
         tgate.box(CONT, contact.left, contact.bottom, contact.right, contact.top)
         tgate.box(METAL1, 0, bottom, width, bottom + GATE_BAR)
         tgate.label(name, centre, middle)
-        bars[name] = (bottom, bottom + GATE_BAR, poly)
+        polys[name] = poly
 
     # TIES
     # The ptap clears on's bar and poly. The ntap also clears the PMOS's pSD, which the
     # PCell draws 0.4 um past the gate's ends (pSD.i1).
-    on_bottom, _, on_poly = bars["on"]
-    _, onb_top, onb_poly = bars["onb"]
-    ptap_top = min(on_bottom - METAL1_SPACE + TIE_METAL_INSET, on_poly.bottom - POLY_TO_ACTIV)
-    ntap_bottom = max(onb_top + METAL1_SPACE - TIE_METAL_INSET, onb_poly.top + POLY_TO_ACTIV,
+    ptap_top = min(bars["on"] - METAL1_SPACE + TIE_METAL_INSET, polys["on"].bottom - POLY_TO_ACTIV)
+    ntap_bottom = max(bars["onb"] + GATE_BAR + METAL1_SPACE - TIE_METAL_INSET, polys["onb"].top + POLY_TO_ACTIV,
                       pmos_psd.top + PSD_TO_NWELL_TIE)
     tie = {"w": f"{width:.3f}u", "l": f"{TIE_HEIGHT:.3f}u"}
     tgate.place("ptap1", tie, 0, ptap_top - TIE_HEIGHT)
