@@ -81,13 +81,22 @@ build/clkdiv_cells.spice: $(FLOW_RESULTS)/6_final.v tools/cells_spice.py
 	python3 tools/cells_spice.py $< --ports clk rst_n div clk_out --output $@
 
 # LAYOUT
-layout: build/caparray.gds
+OTA_LAYERS := Activ.drawing GatPoly.drawing PolyRes.drawing NWell.drawing Metal1.drawing Metal2.drawing Metal3.drawing \
+	Metal4.drawing MIM.drawing TopMetal1.drawing Metal3.text Metal4.text
+
+layout: build/caparray.gds build/ota.gds
 
 build/caparray.gds: tools/caparray_layout.py design/caparray.spice haiku_ladder/netlist.py | $(VENV)/installed
 	$(PYTHON) tools/caparray_layout.py $@
 
 doc/caparray.png: build/caparray.gds tools/layout_plot.py | $(VENV)/installed
 	$(PYTHON) tools/layout_plot.py $< --output $@
+
+build/ota.gds: tools/ota_layout.py | $(VENV)/installed
+	$(PYTHON) tools/ota_layout.py $@
+
+doc/ota.png: build/ota.gds tools/layout_plot.py | $(VENV)/installed
+	$(PYTHON) tools/layout_plot.py $< --output $@ --layers $(OTA_LAYERS)
 
 caparray: design/caparray.spice
 
