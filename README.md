@@ -40,7 +40,7 @@ The clock passes a divider on the kit's 1.2 V standard cells (rtl/clkdiv.sv, sup
 
 ## Results
 
-The figures come from `signoff run` inside `.ci/run` on a clean clone of commit 875042c (2026-12-25, 8 cores, empty HOME, the machine otherwise idle), where both configurations ended in SIGNOFF PASS. The capacitor array is drawn and every whole-filter and stability figure simulates its extracted netlist (Magic, capacitance only). The transistor blocks (ota, tgate, clockgen, levelshift, bias, trim) are not drawn, so they are simulated from their schematics with 10 fF of wiring on every node of the whole-filter benches, and signoff marks each row "met on the schematic". In every whole-filter bench the clock passes the divider's RTL (d_cosim, through Verilator), the level shifter and the generator, with rst_n held low for the first 430 us. The model's rows are computed by the z-domain model from block simulations of the same corner. Each row gives the worst value at each corner that it names; doc/datasheet.md gives every corner and sample of every row from the same run. Rows that are not met stand in `signoff/pending`; after this run none does, and the list is empty.
+The figures come from `signoff run` inside `.ci/run` on a clean clone of commit 875042c (2026-12-25, 8 cores, empty HOME, the machine otherwise idle), where both configurations ended in SIGNOFF PASS. The capacitor array is drawn and every whole-filter and stability figure simulates its extracted netlist (Magic, capacitance only). The transistor blocks (ota, tgate, clockgen, levelshift, bias, trim) were not drawn at that commit, so they are simulated from their schematics with 10 fF of wiring on every node of the whole-filter benches, and signoff marks each row "met on the schematic". The OTA has since been drawn and is judged alone (OTA, below), while the whole-filter benches still simulate its schematic. In every whole-filter bench the clock passes the divider's RTL (d_cosim, through Verilator), the level shifter and the generator, with rst_n held low for the first 430 us. The model's rows are computed by the z-domain model from block simulations of the same corner. Each row gives the worst value at each corner that it names; doc/datasheet.md gives every corner and sample of every row from the same run. Rows that are not met stand in `signoff/pending`; after this run none does, and the list is empty.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -114,6 +114,19 @@ The array (design/caparray.spice, 230 units of 132 fF in three common-centroid g
 | array_ratios (project), each branch capacitor against its integrating capacitor, t and sum read as one source | +0.041% worst (ff_hot), within 0.5% |
 | sum_coupling (project), each switched bottom plate onto each summing node | 0.196 fF worst (sum2 to b21), at most 2 fF |
 
+### OTA
+
+The OTA (design/ota.spice, unchanged) is drawn from the kit's PCells by tools/ota_layout.py into build/ota.gds, which `make layout` builds and no commit holds. The input pair and the mirror are single fingers in common-centroid order with a dummy at each end, in rows under the twelve Miller units, and the two resistors are straight segments in series (doc/notes/ota-layout.md). doc/ota.png shows it. signoff/ota.toml judges it alone with benches/ota_gain.sp, which holds it open-loop with a fixed load of 10 pF, and in its run on commit 8233559 (15 s, 23 core-seconds) it passed (SIGNOFF PASS):
+
+| Check | Result |
+|---|---|
+| DRC, the kit's deck | no violation |
+| LVS | matched, 26 devices and 6 ports |
+| Size | 39,655 um2 (224.6 um by 176.6 um) |
+| Extracted wiring capacitance | 1,098 fF |
+| ota_dc_gain (project), open loop with 10 pF | 110.92 dB worst (ss_cold), at least 60 dB |
+| ota_ugf (project), with 10 pF | 116.95 kHz worst (ff_hot), at least 60 kHz |
+
 ### Clock path
 
 The filter's clock comes from clkdiv (rtl/clkdiv.sv) on the kit's 1.2 V standard cells, through the level shifter (design/levelshift.spice) into the clock generator. The whole-filter benches run the divider's RTL through d_cosim and Verilator, whose output bridge drives the level shifter with 2 ns edges. They first ran it in Icarus, whose d_cosim shim deadlocked at the start of one run in about seventy (doc/notes/divider-cosim.md). The clock path testbench (benches/clockpath.sp) runs it as transistors: `make setup` runs the stock flow on the divider and writes its routed netlist with tools/cells_spice.py as build/clkdiv_cells.spice, 32 standard cells in one subcircuit. The level shifter and the generator follow it, with the filter's load on the phases as in the clocks testbench.
@@ -158,7 +171,7 @@ The crossings (`make crossings`, outside CI) used 142 core-minutes in their run 
 
 ## Planted faults
 
-Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project; its first lines say that it is a deliberate test bug. All nine were caught in the clean-clone run of 875042c.
+Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project; its first lines say that it is a deliberate test bug. All nine of the filter and the array were caught in the clean-clone run of 875042c, and the OTA's in its own run.
 
 | Fault | Must fail | Last run |
 |---|---|---|
@@ -168,12 +181,13 @@ Each fault is a patch in tests/faults that `signoff run` applies to a copy of th
 | Integrator 3's damping capacitor on the phase-2 switches | model_agreement | caught: -13.60 to -12.33 dB over the three corners |
 | div applied to the divider's select without its synchronisers and low-phase gating | logic_failures | caught: 14,718 failures over the four seeds |
 | One unit of C32 drawn on the nets of C23 by the layout script | the array's LVS | caught: C23 is 1,393 um2 of MIM in the layout against 1,306 in the schematic, C32 2,089 against 2,176 |
+| The drain of one finger of xm1 drawn to the mirror track by the OTA's layout script | the OTA's LVS | caught in the OTA's run on 8233559: 8 NMOS classes in the layout against 7 |
 
 The review of the plan estimated that the damping fault moves the gain at 1 kHz by about 2.3 dB. With the wrong phase the damping charge returns with the wrong sign, so integrator 3 is undamped rather than damped half a period late, and the transistors' gain at 1 kHz rises 12 to 14 dB above the model's. The same fault also fails model_strays: a single run of the model bench at tt with the patch applied read 6,305 fF of excess over the strays' bounds. Other wrong dividers tried on the logic testbench, and the one it misses, are listed in doc/design_review.rst.
 
 ## Commands
 
-`make response`, `make model`, `make test` and `make crossings` first set up what they need, so they also run on a fresh clone with HOME empty. They fail when ngspice, signoff, Icarus Verilog (iverilog, vvp), Verilator, Yosys, OpenROAD or the kit under `$PDK_ROOT` (default /opt/pdk) is missing. They install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest and klayout) into a virtual environment in build/venv, whose bin/ goes first on PATH for the benches' own scripts too. They draw the array's layout, build/caparray.gds, build the divider's RTL for d_cosim with Verilator (build/cosim/clkdiv_cosim.so), and run the stock OpenROAD flow on the divider once its sources change, whose routed netlist tools/cells_spice.py turns into build/clkdiv_cells.spice for the clock path bench.
+`make response`, `make model`, `make test` and `make crossings` first set up what they need, so they also run on a fresh clone with HOME empty. They fail when ngspice, signoff, Icarus Verilog (iverilog, vvp), Verilator, Yosys, OpenROAD or the kit under `$PDK_ROOT` (default /opt/pdk) is missing. They install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest and klayout) into a virtual environment in build/venv, whose bin/ goes first on PATH for the benches' own scripts too. They draw the layouts of the array and the OTA, build/caparray.gds and build/ota.gds, build the divider's RTL for d_cosim with Verilator (build/cosim/clkdiv_cosim.so), and run the stock OpenROAD flow on the divider once its sources change, whose routed netlist tools/cells_spice.py turns into build/clkdiv_cells.spice for the clock path bench.
 
 The typical response, the main job:
 
@@ -183,10 +197,10 @@ The model bench at tt, which prints the noise estimate, the agreement with the t
 
     make model
 
-The capacitor array's layout, build/caparray.gds, and its picture doc/caparray.png:
+The layouts of the capacitor array and the OTA, build/caparray.gds and build/ota.gds, and their pictures:
 
     make layout
-    make doc/caparray.png
+    make doc/caparray.png doc/ota.png
 
 The divider's testbench in Icarus (four seeds of 25,000 clock periods), and the stock OpenROAD flow on the divider with its routing violations and its slacks at the slow and fast Liberty corners with a 5% derate:
 
@@ -226,8 +240,8 @@ The kit's DRC deck, which the sign-off runs on every drawn block, checks LU.b (a
 | design/ | one SPICE subcircuit a block: ota, tgate, clockgen, levelshift, bias, trim, caparray (written by tools/caparray.py), ladder (the array and the integrators' switches), lowpass |
 | benches/ | ngspice testbenches, and the divider's Icarus testbench (clkdiv_tb.sv, run by clkdiv_logic.sh); include/filter_bench.inc holds the supplies, agnd, clock, reset and ADC load of the whole-filter benches, include/clkdiv_cosim.spice the divider's d_cosim wrapper and include/clkdiv_ports.sv its port vectors for Verilator |
 | haiku_ladder/ | Python: capacitor counts from the netlist, the ideal z-domain response, the z-domain model with its noise sources (model.py) and its bench (modelbench.py), the waveform reader, the DFT and Welch figures, the stability log check, the production trim search and the trim benches |
-| signoff/ | filter.toml, the locked filter.limits.toml, caparray.toml for the drawn array, and the pending list |
+| signoff/ | filter.toml, the locked filter.limits.toml, caparray.toml for the drawn array, ota.toml for the drawn OTA, and the pending list |
 | crossings/ | crossings.toml, the testbenches of the locked rows and the level shifter's at the five crossings of the ranges and the shifter's hard case, with bars 15% inside each limit (not run by CI) |
-| tools/ | the array's netlist generator, its layout script and its picture; the datasheet's table (characteristics.py) and plots (datasheet_plots.py); cells_spice.py, which writes a gate-level netlist of the kit's standard cells as a SPICE subcircuit |
+| tools/ | the array's netlist generator, the layout scripts of the array and the OTA, and their picture; the datasheet's table (characteristics.py) and plots (datasheet_plots.py); cells_spice.py, which writes a gate-level netlist of the kit's standard cells as a SPICE subcircuit |
 | tests/ | pytest cases, cases/ with the project's own inputs, faults/ with the planted faults |
 | doc/ | datasheet.md with its plots, design_review.rst, crossings.md and notes/ on each design failure met |
