@@ -13,7 +13,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test response model logic setup check-tools caparray crossings layout plots logic-build flow
+.PHONY: test response model logic setup check-tools caparray crossings drift layout plots logic-build flow
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -41,6 +41,9 @@ plots: $(VENV)/installed
 
 crossings: setup
 	signoff run crossings/crossings.toml -j $(JOBS)
+
+drift: setup
+	signoff run drift/drift.toml -j $(JOBS)
 
 # SET-UP
 setup: check-tools $(VENV)/installed layout logic-build build/clkdiv_cells.spice

@@ -1,8 +1,9 @@
-"""Trim benches: one ngspice session and one transient a mismatch sample, code 0 first."""
+"""Trim benches: one ngspice session a mismatch sample, code 0 first."""
 
 import argparse
 import os
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -23,6 +24,8 @@ DONE = "TRIM_RUN_DONE"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 BITS = len(trim.code_bits(0))
 VECTORS = " ".join(["v(out)", "v(agnd)"] + [f"v(code{bit})" for bit in range(BITS)])
+DRIFT_TEMPERATURES = (-40, 0, 27, 55, 85)
+DRIFT_VECTORS = f"{VECTORS} i(vdd)"
 
 DECK = """offset trim of the lowpass
 .include {header}
@@ -78,9 +81,18 @@ def pwl_text(wave):
     return " ".join(f"{time:.9g} {volts:.6g}" for time, volts in wave)
 
 
+def source_text(waves):
+    return "\n".join(f"vtrim{bit} code{bit} 0 pwl({pwl_text(wave)})" for bit, wave in enumerate(waves))
+
+
 def bit_sources(codes, vdd):
-    return "\n".join(
-        f"vtrim{bit} code{bit} 0 pwl({pwl_text(wave)})" for bit, wave in enumerate(bit_waves(codes, vdd)))
+    return source_text(bit_waves(codes, vdd))
+
+
+def powerup_waves(code, vdd):
+    """Code 0 through the supply ramp, and the code from the bit change of window 0 on."""
+    change = window_start(0) + BIT_DELAY
+    return [[(0.0, 0.0), (change, 0.0), (change + BIT_RISE, bit * vdd)] for bit in trim.code_bits(code)]
 
 
 def bit_alters(codes, vdd):
@@ -115,6 +127,12 @@ def window_offsets(path, codes, vdd):
 
 
 # SESSION
+def deck_text(waves, logic):
+    return DECK.format(
+        header=os.environ["SIGNOFF_HEADER"], cells=os.environ["SIGNOFF_NETLIST"],
+        sources=source_text(waves), logic=logic)
+
+
 def spice_init(root):
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     # XSPICE devices lower trtol to 1 for the whole circuit; xtrtol keeps ngspice's 7
@@ -127,20 +145,19 @@ def spice_init(root):
 class Session:
     """One ngspice process in pipe mode, so that a transient can pause for a decision and resume."""
 
-    def __init__(self, run_dir, root, codes, vdd):
+    def __init__(self, run_dir, root, codes, vdd, vectors=VECTORS):
         self.run_dir = run_dir
+        self.vectors = vectors
+        self.logic = netlist.compiled_logic(root)
         run_dir.mkdir(parents=True, exist_ok=True)
         (run_dir / ".spiceinit").write_text(spice_init(root))
-        deck = DECK.format(
-            header=os.environ["SIGNOFF_HEADER"], cells=os.environ["SIGNOFF_NETLIST"],
-            sources=bit_sources(codes, vdd), logic=netlist.compiled_logic(root))
-        (run_dir / "trim.sp").write_text(deck)
+        (run_dir / "trim.sp").write_text(deck_text(bit_waves(codes, vdd), self.logic))
         self.log = open(run_dir / "ngspice.log", "w")
         self.process = subprocess.Popen(
             ["ngspice", "-p", "trim.sp"], cwd=run_dir, text=True,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         # Twelve digits, because the default eight resolve only 100 ps after 10 ms, near the shortest steps.
-        self.send(f"set wr_singlescale\nset wr_vecnames\nset numdgt=12\nsave {VECTORS}\n")
+        self.send(f"set wr_singlescale\nset wr_vecnames\nset numdgt=12\nsave {vectors}\n")
 
     def send(self, commands):
         self.process.stdin.write(f"{commands}echo {DONE}\n")
@@ -151,8 +168,19 @@ class Session:
                 return
         raise TrimRunError("ngspice ended before the commands finished")
 
+    def load(self, name, waves):
+        """Replace the circuit by the same deck with these bit waves; the seeded mismatch is drawn again alike.
+
+        The Verilated divider keeps its registers in the library's globals, which neither reset nor a
+        new circuit clears while that file stays loaded, so each circuit loads its own copy.
+        """
+        logic = self.run_dir / f"{name}.so"
+        shutil.copyfile(self.logic, logic)
+        (self.run_dir / f"{name}.sp").write_text(deck_text(waves, logic))
+        self.send(f"remcirc\nsource {name}.sp\n")
+
     def write(self, name):
-        self.send(f"wrdata {name} {VECTORS}\n")
+        self.send(f"wrdata {name} {self.vectors}\n")
         return self.run_dir / name
 
     def close(self):
@@ -188,10 +216,41 @@ def production_trim(session, lsb, vdd):
     return untrimmed, code, trimmed
 
 
+# DRIFT
+def temperature_label(temperature):
+    return f"m{-temperature}" if temperature < 0 else f"{temperature}"
+
+
+def supply_current(table, index):
+    """Mean current drawn from vdd over the window's whole clock periods."""
+    start = window_start(index) + settling(index)
+    return -waveform.window_mean(table["time"], table["i(vdd)"], start, window_end(index))
+
+
+def drift_runs(session, code, vdd):
+    """Rerun from power-up at each temperature with the code kept: {temperature: (offset, supply current)}.
+
+    The deck's .temp applies again with each circuit, so the temperature is set after the load.
+    """
+    runs = {}
+    for temperature in DRIFT_TEMPERATURES:
+        name = f"drift_{temperature_label(temperature)}"
+        session.load(name, powerup_waves(code, vdd))
+        session.send(
+            f"option temp={temperature}\ndelete all\nsave {session.vectors}\n"
+            f"tran {MAX_STEP} {window_end(0):.9g}\n")
+        table = waveform.read_table(session.write(f"{name}.txt"))
+        runs[temperature] = (window_offset(table, 0, code, vdd), supply_current(table, 0))
+    return runs
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--steps", action="store_true",
-                        help="measure the output shift of single bits and of full scale")
+    modes = parser.add_mutually_exclusive_group()
+    modes.add_argument("--steps", action="store_true",
+                       help="measure the output shift of single bits and of full scale")
+    modes.add_argument("--drift", action="store_true",
+                       help="trim at the corner's temperature, then rerun at each temperature with that code")
     args = parser.parse_args(argv)
     root = Path.cwd()
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -199,12 +258,15 @@ def main(argv=None):
     lsb = trim.nominal_lsb(counts, array_unit, netlist.read_trim_unit(root / "design/trim.spice"), vdd)
 
     codes = (0,) + STEP_CODES if args.steps else (0, 0)
-    session = Session(Path(os.environ["SIGNOFF_DIR"]), root, codes, vdd)
+    vectors = DRIFT_VECTORS if args.drift else VECTORS
+    session = Session(Path(os.environ["SIGNOFF_DIR"]), root, codes, vdd, vectors)
     try:
         if args.steps:
             offsets = step_offsets(session, codes, vdd)
         else:
             untrimmed, code, trimmed = production_trim(session, lsb, vdd)
+        if args.drift:
+            runs = drift_runs(session, code, vdd)
     except Exception:
         session.abort()
         raise
@@ -221,6 +283,14 @@ def main(argv=None):
         print(f"offset_untrimmed_mv = {untrimmed * 1e3:.3f}")
         print(f"trim_code = {code}")
         print(f"offset_mv = {trimmed * 1e3:.3f}")
+    if args.drift:
+        for temperature, (offset, current) in runs.items():
+            label = temperature_label(temperature)
+            print(f"drift_supply_{label}_ua = {current * 1e6:.4f}")
+            print(f"drift_offset_{label}_mv = {offset * 1e3:.3f}")
+        offsets = [offset for offset, _ in runs.values()]
+        print(f"drift_span_mv = {(max(offsets) - min(offsets)) * 1e3:.3f}")
+        print(f"drift_max_abs_mv = {max(abs(offset) for offset in offsets) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -53,6 +53,17 @@ def sample(time, values, instants):
     return np.interp(instants, time, values)
 
 
+def window_mean(time, values, start, stop):
+    """Time average from start to stop by the trapezoidal rule, with both ends interpolated."""
+    if start >= stop:
+        raise WaveformError(f"the window from {start:.6g} s to {stop:.6g} s is empty")
+    ends = sample(time, values, [start, stop])
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    points = np.concatenate(([ends[0]], values[inside], [ends[1]]))
+    return float(np.trapezoid(points, times) / (stop - start))
+
+
 def phase2_instants(settle, count):
     """End-of-phase-2 sampling instants after the settling time."""
     first = math.ceil((settle - FIRST_RISE + SAMPLE_LEAD) / CLOCK_PERIOD - 1e-9)

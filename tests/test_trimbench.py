@@ -94,3 +94,86 @@ def test_garbled_record_fails(tmp_path, garble, message):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(waveform.WaveformError, match="no such"):
         trimbench.window_offsets(tmp_path / "steps.txt", (0,), VDD)
+
+
+# DRIFT
+def test_powerup_waves_hold_the_code_through_window_0():
+    for code in (-15, -3, 0, 9):
+        waves = trimbench.powerup_waves(code, VDD)
+        assert [len(wave) for wave in waves] == [3] * trimbench.BITS
+        instants = trimbench.window_instants(0)
+        for bit, wave in zip(trim.code_bits(code), waves):
+            times, volts = zip(*wave)
+            assert volts[:2] == (0.0, 0.0)
+            assert times[1] > 10e-6
+            assert np.interp(instants, times, volts) == pytest.approx([bit * VDD] * len(instants))
+
+
+def test_powerup_sources_carry_the_code():
+    sources = trimbench.source_text(trimbench.powerup_waves(-7, VDD))
+    assert len(sources.splitlines()) == trimbench.BITS
+    levels = [float(line.rstrip(")").split()[-1]) for line in sources.splitlines()]
+    assert levels == [bit * VDD for bit in trim.code_bits(-7)]
+    assert all(times == pwl_times(sources)[0] for times in pwl_times(sources))
+
+
+def test_temperature_labels():
+    labels = [trimbench.temperature_label(temperature) for temperature in trimbench.DRIFT_TEMPERATURES]
+    assert labels == ["m40", "0", "27", "55", "85"]
+
+
+class RecordingSession:
+    """Stands in for ngspice: each run writes a record of the loaded bit waves with its own offset and current."""
+
+    vectors = trimbench.DRIFT_VECTORS
+
+    def __init__(self, folder, offsets, currents, code=None):
+        self.folder = folder
+        self.code = code
+        self.levels = iter(zip(offsets, currents))
+        self.commands = []
+        self.loads = []
+
+    def load(self, name, waves):
+        self.loads.append(name)
+        self.waves = waves if self.code is None else trimbench.powerup_waves(self.code, VDD)
+
+    def send(self, commands):
+        self.commands.append(commands)
+
+    def write(self, name, step=5e-6):
+        offset, current = next(self.levels)
+        waves = self.waves
+        rows = []
+        for index in range(int(round(trimbench.window_end(0) / step)) + 1):
+            time = index * step
+            bits = [np.interp(time, *zip(*wave)) for wave in waves]
+            supply = -current * (1 + 0.5 * np.sin(2 * np.pi * time / 100e-6))
+            rows.append(" ".join(f"{value:.9e}" for value in [time, 1.65 + offset, 1.65] + bits + [supply]))
+        path = self.folder / name
+        path.write_text(f"time {self.vectors}\n" + "\n".join(rows) + "\n")
+        return path
+
+
+def test_drift_runs_read_each_temperature(tmp_path):
+    offsets = (0.0021, 0.0009, -0.0003, -0.0011, -0.0024)
+    currents = (20e-6, 25e-6, 29e-6, 33e-6, 38e-6)
+    session = RecordingSession(tmp_path, offsets, currents)
+    runs = trimbench.drift_runs(session, -6, VDD)
+    assert list(runs) == list(trimbench.DRIFT_TEMPERATURES)
+    for (offset, current), expected_offset, expected_current in zip(runs.values(), offsets, currents):
+        assert offset == pytest.approx(expected_offset, abs=1e-9)
+        assert current == pytest.approx(expected_current, rel=1e-4)
+    labels = ("m40", "0", "27", "55", "85")
+    assert session.loads == [f"drift_{label}" for label in labels]
+    for temperature, commands in zip(trimbench.DRIFT_TEMPERATURES, session.commands):
+        lines = commands.splitlines()
+        assert lines.index(f"option temp={temperature}") < lines.index(f"save {trimbench.DRIFT_VECTORS}")
+        assert commands.endswith(f"tran {trimbench.MAX_STEP} {trimbench.window_end(0):.9g}\n")
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(f"drift_{label}.txt" for label in labels)
+
+
+def test_drift_run_with_the_bits_at_another_code_fails(tmp_path):
+    session = RecordingSession(tmp_path, [0.0] * 5, [30e-6] * 5, code=0)
+    with pytest.raises(trimbench.TrimRunError, match="not at code 4"):
+        trimbench.drift_runs(session, 4, VDD)

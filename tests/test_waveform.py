@@ -104,3 +104,27 @@ def test_high_pulses_of_a_square_wave():
     assert len(pulses) == 1  # the one from 1 us starts early and the one from 9 us is cut by the end
     assert pulses[0][0] == pytest.approx(5e-6, abs=2e-9)
     assert pulses[0][1] - pulses[0][0] == pytest.approx(3e-6, abs=2e-9)
+
+
+# WINDOW MEAN
+def test_window_mean_of_a_ramp_on_an_uneven_grid():
+    time = np.sort(np.concatenate(([0.0, 1.0], np.random.default_rng(3).uniform(0, 1, 200))))
+    assert waveform.window_mean(time, 4 * time, 0.25, 0.75) == pytest.approx(2.0, rel=1e-12)
+
+
+def test_window_mean_of_whole_periods_of_a_sine():
+    time = np.linspace(0, 1e-3, 2001)
+    values = 3e-6 + 1e-6 * np.sin(2 * np.pi * time / 100e-6)
+    assert waveform.window_mean(time, values, 0.2e-3, 0.7e-3) == pytest.approx(3e-6, rel=1e-5)
+
+
+def test_window_mean_outside_the_record_fails():
+    time = np.linspace(0, 1e-3, 11)
+    with pytest.raises(waveform.WaveformError, match="outside the record"):
+        waveform.window_mean(time, time, 0.5e-3, 1.5e-3)
+
+
+def test_empty_window_fails():
+    time = np.linspace(0, 1e-3, 11)
+    with pytest.raises(waveform.WaveformError, match="empty"):
+        waveform.window_mean(time, time, 0.5e-3, 0.5e-3)
