@@ -72,6 +72,8 @@ The figures come from `signoff run` inside `.ci/run` on a clean clone of commit 
 
 The untrimmed offsets differ from the runs before the clock path. The ten mismatch samples keep their seeds, but the level shifter's devices come first in the netlist and shift every later device's draw.
 
+After the trim at 27 C the offset stays within 0.51 mV of zero from -40 to 85 C on three mismatch samples, and moves by at most 0.126 mV over the range. These figures come from `make drift` on commit 4a4a3fb (SIGNOFF PASS), outside CI, with the OTA and the switches still on their schematics (doc/drift.md).
+
 ### Second cutoff
 
 | Row (project) | Limit | tt | ss_cold | ff_hot | Status |
@@ -154,7 +156,7 @@ The whole `.ci/run` used 143 core-minutes (8,589 s of user and system time, from
 
 With 17 core-minutes left of the 160, the drawn OTA's extraction (about +12% a whole-filter run by the plan's estimate) will not fit without moving some runs to a make target.
 
-The crossings (`make crossings`, outside CI) used 142 core-minutes in their run on commit 6493f57 (doc/crossings.md).
+The crossings (`make crossings`, outside CI) used 142 core-minutes in their run on commit 6493f57 (doc/crossings.md). The drift run (`make drift`, outside CI) used 50 core-minutes on commit 4a4a3fb (doc/drift.md).
 
 ## Planted faults
 
@@ -173,7 +175,7 @@ The review of the plan estimated that the damping fault moves the gain at 1 kHz 
 
 ## Commands
 
-`make response`, `make model`, `make test` and `make crossings` first set up what they need, so they also run on a fresh clone with HOME empty. They fail when ngspice, signoff, Icarus Verilog (iverilog, vvp), Verilator, Yosys, OpenROAD or the kit under `$PDK_ROOT` (default /opt/pdk) is missing. They install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest and klayout) into a virtual environment in build/venv, whose bin/ goes first on PATH for the benches' own scripts too. They draw the array's layout, build/caparray.gds, build the divider's RTL for d_cosim with Verilator (build/cosim/clkdiv_cosim.so), and run the stock OpenROAD flow on the divider once its sources change, whose routed netlist tools/cells_spice.py turns into build/clkdiv_cells.spice for the clock path bench.
+`make response`, `make model`, `make test`, `make crossings` and `make drift` first set up what they need, so they also run on a fresh clone with HOME empty. They fail when ngspice, signoff, Icarus Verilog (iverilog, vvp), Verilator, Yosys, OpenROAD or the kit under `$PDK_ROOT` (default /opt/pdk) is missing. They install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest and klayout) into a virtual environment in build/venv, whose bin/ goes first on PATH for the benches' own scripts too. They draw the array's layout, build/caparray.gds, build the divider's RTL for d_cosim with Verilator (build/cosim/clkdiv_cosim.so), and run the stock OpenROAD flow on the divider once its sources change, whose routed netlist tools/cells_spice.py turns into build/clkdiv_cells.spice for the clock path bench.
 
 The typical response, the main job:
 
@@ -211,6 +213,10 @@ Every testbench that a locked row uses, except the two trim benches, and the lev
 
     make crossings JOBS=2
 
+The trimmed offset from -40 to 85 C on three mismatch samples, each trimmed at 3.3 V and 27 C and then run again from power-up at five temperatures with the chosen code, outside CI, with the results in doc/drift.md:
+
+    make drift JOBS=2
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 (with XSPICE and d_cosim), Icarus Verilog 13, Verilator 5, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/filter.toml` runs every bench at the corners and mismatch samples that the locked rows name and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
@@ -225,9 +231,10 @@ The kit's DRC deck, which the sign-off runs on every drawn block, checks LU.b (a
 | flow/ | the stock OpenROAD flow's configuration and SDC for the divider, and run.sh, which runs it and times the routed result |
 | design/ | one SPICE subcircuit a block: ota, tgate, clockgen, levelshift, bias, trim, caparray (written by tools/caparray.py), ladder (the array and the integrators' switches), lowpass |
 | benches/ | ngspice testbenches, and the divider's Icarus testbench (clkdiv_tb.sv, run by clkdiv_logic.sh); include/filter_bench.inc holds the supplies, agnd, clock, reset and ADC load of the whole-filter benches, include/clkdiv_cosim.spice the divider's d_cosim wrapper and include/clkdiv_ports.sv its port vectors for Verilator |
-| haiku_ladder/ | Python: capacitor counts from the netlist, the ideal z-domain response, the z-domain model with its noise sources (model.py) and its bench (modelbench.py), the waveform reader, the DFT and Welch figures, the stability log check, the production trim search and the trim benches |
+| haiku_ladder/ | Python: capacitor counts from the netlist, the ideal z-domain response, the z-domain model with its noise sources (model.py) and its bench (modelbench.py), the waveform reader, the DFT and Welch figures, the stability log check, the production trim search and the trim benches, with the drift bench |
 | signoff/ | filter.toml, the locked filter.limits.toml, caparray.toml for the drawn array, and the pending list |
 | crossings/ | crossings.toml, the testbenches of the locked rows and the level shifter's at the five crossings of the ranges and the shifter's hard case, with bars 15% inside each limit (not run by CI) |
+| drift/ | drift.toml, the trimmed offset at five temperatures from -40 to 85 C after a trim at 27 C, on three mismatch samples (not run by CI) |
 | tools/ | the array's netlist generator, its layout script and its picture; the datasheet's table (characteristics.py) and plots (datasheet_plots.py); cells_spice.py, which writes a gate-level netlist of the kit's standard cells as a SPICE subcircuit |
 | tests/ | pytest cases, cases/ with the project's own inputs, faults/ with the planted faults |
-| doc/ | datasheet.md with its plots, design_review.rst, crossings.md and notes/ on each design failure met |
+| doc/ | datasheet.md with its plots, design_review.rst, crossings.md, drift.md and notes/ on each design failure met |
