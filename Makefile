@@ -13,7 +13,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test response model logic setup check-tools caparray crossings drift layout plots logic-build flow
+.PHONY: test response model logic setup check-tools caparray crossings drift longruns layout plots logic-build flow
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -34,16 +34,22 @@ flow:
 logic:
 	sh benches/clkdiv_logic.sh
 
-# Datasheet figures from a finished sign-off run, named by RUN
+# Datasheet figures from a finished sign-off run and a finished longruns run,
+# both named by RUN
 plots: $(VENV)/installed
 	test -n "$(RUN)"
-	$(PYTHON) tools/datasheet_plots.py build/signoff/filter/spec --run "$(RUN)"
+	$(PYTHON) tools/datasheet_plots.py build/signoff/filter/spec --divided-spec build/signoff/longruns/spec --run "$(RUN)"
 
 crossings: setup
 	signoff run crossings/crossings.toml -j $(JOBS)
 
 drift: setup
 	signoff run drift/drift.toml -j $(JOBS)
+
+# The second cutoff, the trim steps and the clock path on standard cells, which
+# the sign-off in CI has no room for
+longruns: setup
+	signoff run longruns/longruns.toml -j $(JOBS)
 
 # SET-UP
 setup: check-tools $(VENV)/installed layout logic-build build/clkdiv_cells.spice

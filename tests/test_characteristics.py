@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).parent.parent
 SCRIPT = ROOT / "tools/characteristics.py"
 HEADER = "row,where,value,unit,netlist\n"
-EXTRACTED = "schematic, extracted array"
+EXTRACTED = "OTA, switches and array extracted"
 
 
 def characteristics(path):

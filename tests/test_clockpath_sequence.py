@@ -60,7 +60,7 @@ def source_changes(deck_text, name):
 
 
 def row_bounds(name):
-    config = tomllib.loads((ROOT / "signoff/filter.toml").read_text())
+    config = tomllib.loads((ROOT / "longruns/longruns.toml").read_text())
     row = next(spec for spec in config["spec"] if spec["name"] == name)
     return row["min"], row["max"]
 

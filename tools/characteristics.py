@@ -14,7 +14,8 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 COLUMNS = ("Parameter", "Where", "Limit", "Value", "Unit", "View")
 
 # View of each bench's figures
-EXTRACTED = "schematic, extracted array"
+# The clock generator, level shifter, bias and trim cell are schematics in every bench.
+EXTRACTED = "OTA, switches and array extracted"
 VIEWS = {
     "model": "model",
     "response": EXTRACTED,
@@ -24,16 +25,16 @@ VIEWS = {
     "trim_steps": EXTRACTED,
     "stability": EXTRACTED,
     "startup": "schematic",
-    "clocks": "schematic",
+    "clocks": "switches and array extracted",
     "response_div2": EXTRACTED,
     "levelshift": "schematic",
-    "clockpath": "schematic, divider from the flow's netlist",
+    "clockpath": "switches and array extracted, divider from the flow's netlist",
     "logic": "RTL in Icarus",
     "flow": "routed divider, standard-cell Liberty",
 }
 FIGURE_VIEWS = {
-    "model.gain_1k_delta_db": "model against schematic, extracted array",
-    "model.probe_delta_db": "model against schematic, extracted array",
+    "model.gain_1k_delta_db": f"model against transistors, {EXTRACTED}",
+    "model.probe_delta_db": f"model against transistors, {EXTRACTED}",
 }
 
 

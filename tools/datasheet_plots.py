@@ -156,18 +156,19 @@ def divided_tone_gains(run_dir):
     return frequencies, gains
 
 
-def modes_figure(spec):
+def modes_figure(spec, divided_spec=None):
     counts, _ = netlist.read_counts(ROOT / "design/caparray.spice")
-    modes = (("div low, 10 kHz clock", zdomain.CLOCK_HZ, "response", tone_gains, "-"),
-             ("div high, 5 kHz clock", post.DIVIDED_CLOCK_HZ, "response_div2", divided_tone_gains, "--"))
+    modes = (("div low, 10 kHz clock", zdomain.CLOCK_HZ, spec, "response", tone_gains, "-"),
+             ("div high, 5 kHz clock", post.DIVIDED_CLOCK_HZ, divided_spec or spec, "response_div2",
+              divided_tone_gains, "--"))
 
     figure, axes = plt.subplots(figsize=SIZE_INCHES, dpi=DPI)
-    for label, clock_hz, bench, gains_of, style in modes:
+    for label, clock_hz, folder, bench, gains_of, style in modes:
         frequencies = np.linspace(0, clock_hz / 2, 1001)
         axes.plot(frequencies / 1e3, zdomain.gain_db(counts, frequencies, clock_hz), color="0.6", linewidth=1.5,
                   linestyle=style, label=f"ideal, {label}")
-        for corner, marker in zip(corner_folders(spec / bench), MARKERS):
-            tone_hz, gains = gains_of(spec / bench / corner)
+        for corner, marker in zip(corner_folders(folder / bench), MARKERS):
+            tone_hz, gains = gains_of(folder / bench / corner)
             axes.plot(tone_hz / 1e3, gains, linestyle="none", marker=marker, markersize=5, markerfacecolor="none",
                       color=color(corner), label=f"transistors, {corner}, {label}")
 
@@ -266,6 +267,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=Path, help="sign-off spec folder, e.g. build/signoff/filter/spec")
     parser.add_argument("--output-dir", type=Path, default=Path("doc"))
+    parser.add_argument("--divided-spec", type=Path,
+                        help="spec folder that holds the response_div2 runs, where they ran apart from the rest")
     parser.add_argument("--run", required=True, help="label of the run, printed in a corner of every figure")
     args = parser.parse_args(argv)
     if not args.spec.is_dir():
@@ -276,7 +279,7 @@ def main(argv=None):
     failures = []
     for name, draw in FIGURES.items():
         try:
-            figure = draw(args.spec)
+            figure = draw(args.spec, args.divided_spec) if draw is modes_figure else draw(args.spec)
         except (InputError, CharacteristicsError, OSError, ValueError) as error:
             plt.close("all")
             failures.append(f"{name} not written: {error}")

@@ -30,7 +30,12 @@ vclock clk 0 pwl(0 0 25u 0 50u 0 50.02u {vdd_core} 100u {vdd_core} 100.02u 0 125
 * 57.7 um square is 5 pF
 xadc out 0 cap_cmim w=57.7u l=57.7u
 
-* 10 fF from every node to ground stands for the wiring until layout. With the
-* slow logic edges reltol 1e-3 holds every tt response figure within 0.003 dB
-* of 1e-4 at 0.4 times the time points.
-.options method=gear reltol=1e-3 cshunt=1e-14
+* SOLVER
+* The extracted OTAs couple most of their nets to each other, and the default
+* sparse solver's ordering then spent 20 times longer factoring the matrix. KLU
+* gives the tt response within 0.001 dB of it at 0.3 times the run time.
+* cshunt stays only as a numerical aid, because the schematic blocks' nodes carry
+* no other capacitance. Without it the tt response moved by at most 0.04 dB.
+* With the slow logic edges reltol 1e-3 holds every tt response figure within
+* 0.003 dB of 1e-4 at 0.4 times the time points.
+.options method=gear reltol=1e-3 cshunt=1e-14 klu
