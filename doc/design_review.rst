@@ -94,7 +94,8 @@ such and stand in ``signoff/pending``.
      - Project rows that measure the output shift of each magnitude bit alone
        and of codes +15 and -15 on transistors.
      - The trim_steps bench at tt (row trim_steps, each shift within 2 mV of
-       its nominal value).
+       its nominal value). Since the OTA was drawn it runs under
+       ``make longruns``, outside CI, recorded in doc/longruns.md.
    * - R8
      - serious
      - The array cell had two ports a capacitor (24) and ideal wire-load
@@ -172,8 +173,9 @@ such and stand in ``signoff/pending``.
        the model's.
      - The patch's first lines say so. The fault stays, because the slip is one
        a designer could make and the model's agreement must catch it.
-     - The planted fault ``damping_phase`` in ``signoff run`` at all three
-       corners, which must fail model_agreement. In the clean-clone run that the
+     - The planted fault ``damping_phase`` in ``signoff run``, which must fail
+       model_agreement_tt, the same figure and bars at tt alone (it reran all
+       three corners of model_agreement until the OTA was drawn). In the clean-clone run that the
        README names it failed it by -13.27 to -11.46 dB.
    * - R15
      - minor
@@ -353,16 +355,21 @@ gives every figure of their run.
        edges are 7 to 19 ns at every corner and crossing.
      - Every whole-filter bench at every corner in the clean-clone CI run
        named in the README, with its cost per simulated ms; the clock-path
-       bench (rows clock_path_p1 and clock_path_p2) at the three corners and
-       the six crossings; the levelshift rows. The logic bench does not see
+       bench (rows clock_path_p1 and clock_path_p2) at the three corners under
+       ``make longruns`` and at the six crossings under ``make crossings``,
+       both outside CI; the levelshift rows. The logic bench does not see
        the divider toggling in the clk mode, because the ports show the same
        waveform (a listed miss, table below).
    * - B13
      - serious
      - CI nears its 160 core-minutes once the second cutoff and the drawn OTA
        add their runs.
-     - Each step records its measured cost before it lands. This step's runs
-       are in the README's cost table.
+     - Each step records its measured cost before it lands. The drawn OTA
+       made every whole-filter run 5 times longer with the default solver
+       and 45% longer with KLU (doc/notes/extracted-ota-solver.md). The
+       second cutoff's response, the trim steps and the clock path on
+       standard cells moved to ``make longruns`` with recorded results, and
+       the damping fault reruns one corner.
      - The README's per-bench core-minutes from the clean-clone run, and CI's
        total.
    * - B14
@@ -376,7 +383,8 @@ gives every figure of their run.
      - The logic bench's resets at random moments in both modes (rows
        logic_failures and logic_unknowns), and the clock-path bench's resets
        while clk/2 is high, while it is low and in the clk mode (rows
-       clock_path_p1 and clock_path_p2) at every corner and crossing.
+       clock_path_p1 and clock_path_p2) at every corner and crossing, under
+       ``make longruns`` and ``make crossings``.
    * - B15
      - serious
      - The noise margin needs the OTAs' noise power 41 to 44% lower, which no
@@ -469,7 +477,8 @@ Repairs after the first cut
    * - The trim step bench started seven ngspice sessions at once, on cores
        given to other runs.
      - One transient a mismatch sample, with the trim bits as PWL sources.
-     - The trim and trim_steps benches in ``signoff run``.
+     - The trim bench in ``signoff run``, and the trim_steps bench under
+       ``make longruns``.
    * - The stability fixtures repeated each integrator's switches by hand, so
        a change of the filter need not reach the stability rows.
      - The capacitor array and the switches of the three integrators form one
@@ -530,3 +539,44 @@ can see it.
    * - divider running in the clk mode
      - missed
      - 0
+
+Drawn OTA and switches
+----------------------
+
+The OTA and the transmission gate are drawn from the kit's PCells by
+tools/ota_layout.py and tools/tgate_layout.py, and every whole-filter,
+stability and model bench simulates them extracted. What was met while
+putting them back into the filter, and what covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - Case
+     - Fix
+     - Covered by
+   * - An input-pair finger's drain drawn on the other side of the pair
+       leaves a working, unbalanced OTA.
+     - None needed in the product; the OTA's LVS refuses it.
+     - The planted fault ota_drain_wrong_side (tests/faults), which
+       signoff/ota.toml must see fail LVS.
+   * - The extracted OTA made every whole-filter run 5 times longer with the
+       default solver.
+     - KLU in every whole-filter deck; runs that no longer fit CI moved to
+       ``make longruns``.
+     - doc/notes/extracted-ota-solver.md, and the README's cost table from the
+       clean-clone CI run.
+   * - Offset drift over temperature after a trim at 27 C was never measured.
+     - ``make drift``: the production trim at 27 C, then the same code at
+       -40, 0, 27, 55 and 85 C on three mismatch samples.
+     - doc/drift.md.
+
+Open after this step, each found while drawing or measuring and not mended:
+
+- The inn track runs beside the drain tracks, so inn couples 3.6 fF to
+  mirror where inp couples 0.2 fF (doc/notes/ota-layout.md). No row measures
+  what this does to the offset beyond the mismatch samples of the trim bench.
+- The drawn gate's charge injection and mismatch were not simulated apart
+  from the whole filter.
+- The three drift samples drew trim codes of 0 and plus or minus 1 only, so
+  the drift at codes far from zero is not measured.
