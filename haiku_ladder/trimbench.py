@@ -25,13 +25,17 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 BITS = len(trim.code_bits(0))
 VECTORS = " ".join(["v(out)", "v(agnd)"] + [f"v(code{bit})" for bit in range(BITS)])
 DRIFT_TEMPERATURES = (-40, 0, 27, 55, 85)
+# Below 0 C KLU's solution of the whole filter carries about 50 pA through each
+# bias filter, which moved the trimmed offset by up to 3 mV at -40 C, so those
+# reruns take the default solver (doc/notes/drift-cold-step.md).
+SPARSE_BELOW_C = 0
 DRIFT_VECTORS = f"{VECTORS} i(vdd)"
 
 DECK = """offset trim of the lowpass
 .include {header}
 .include {cells}
 .include benches/include/filter_bench.inc
-
+{solver}
 {sources}
 xdut vdd 0 vdd_core agnd clk rst_n 0 in out code0 code1 code2 code3 code4 lowpass
 .model clkdiv_logic d_cosim simulation="{logic}"
@@ -127,10 +131,10 @@ def window_offsets(path, codes, vdd):
 
 
 # SESSION
-def deck_text(waves, logic):
+def deck_text(waves, logic, sparse=False):
     return DECK.format(
         header=os.environ["SIGNOFF_HEADER"], cells=os.environ["SIGNOFF_NETLIST"],
-        sources=source_text(waves), logic=logic)
+        solver=".options sparse\n" if sparse else "", sources=source_text(waves), logic=logic)
 
 
 def spice_init(root):
@@ -168,7 +172,7 @@ class Session:
                 return
         raise TrimRunError("ngspice ended before the commands finished")
 
-    def load(self, name, waves):
+    def load(self, name, waves, sparse=False):
         """Replace the circuit by the same deck with these bit waves; the seeded mismatch is drawn again alike.
 
         The Verilated divider keeps its registers in the library's globals, which neither reset nor a
@@ -176,7 +180,7 @@ class Session:
         """
         logic = self.run_dir / f"{name}.so"
         shutil.copyfile(self.logic, logic)
-        (self.run_dir / f"{name}.sp").write_text(deck_text(waves, logic))
+        (self.run_dir / f"{name}.sp").write_text(deck_text(waves, logic, sparse))
         self.send(f"remcirc\nsource {name}.sp\n")
 
     def write(self, name):
@@ -235,7 +239,7 @@ def drift_runs(session, code, vdd):
     runs = {}
     for temperature in DRIFT_TEMPERATURES:
         name = f"drift_{temperature_label(temperature)}"
-        session.load(name, powerup_waves(code, vdd))
+        session.load(name, powerup_waves(code, vdd), sparse=temperature < SPARSE_BELOW_C)
         session.send(
             f"option temp={temperature}\ndelete all\nsave {session.vectors}\n"
             f"tran {MAX_STEP} {window_end(0):.9g}\n")

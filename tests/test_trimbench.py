@@ -133,9 +133,11 @@ class RecordingSession:
         self.levels = iter(zip(offsets, currents))
         self.commands = []
         self.loads = []
+        self.sparse = []
 
-    def load(self, name, waves):
+    def load(self, name, waves, sparse=False):
         self.loads.append(name)
+        self.sparse.append(sparse)
         self.waves = waves if self.code is None else trimbench.powerup_waves(self.code, VDD)
 
     def send(self, commands):
@@ -166,6 +168,7 @@ def test_drift_runs_read_each_temperature(tmp_path):
         assert current == pytest.approx(expected_current, rel=1e-4)
     labels = ("m40", "0", "27", "55", "85")
     assert session.loads == [f"drift_{label}" for label in labels]
+    assert session.sparse == [True, False, False, False, False]
     for temperature, commands in zip(trimbench.DRIFT_TEMPERATURES, session.commands):
         lines = commands.splitlines()
         assert lines.index(f"option temp={temperature}") < lines.index(f"save {trimbench.DRIFT_VECTORS}")
@@ -177,3 +180,14 @@ def test_drift_run_with_the_bits_at_another_code_fails(tmp_path):
     session = RecordingSession(tmp_path, [0.0] * 5, [30e-6] * 5, code=0)
     with pytest.raises(trimbench.TrimRunError, match="not at code 4"):
         trimbench.drift_runs(session, 4, VDD)
+
+
+def test_sparse_deck_selects_the_default_solver_after_the_include(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    waves = trimbench.powerup_waves(3, VDD)
+    plain = trimbench.deck_text(waves, "divider.so").splitlines()
+    sparse = trimbench.deck_text(waves, "divider.so", sparse=True).splitlines()
+    assert ".options sparse" not in plain
+    include = sparse.index(".include benches/include/filter_bench.inc")
+    assert sparse.index(".options sparse") == include + 1
