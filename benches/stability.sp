@@ -53,6 +53,11 @@ vdd vdd 0 {vdd}
 iagnd 0 agnd {vdd/2/100}
 ragnd agnd 0 100
 
+* With the extracted OTAs the phase-2 operating point at tt found no solution by
+* gmin or source stepping. 1 pS from every node to ground and 1000 Newton
+* iterations a step find it, and move no phase margin by more than 0.1 deg.
+.options itl1=1000 rshunt=1e12
+
 .param phase=1
 vphase1 ph1 0 {phase == 1 ? vdd : 0}
 vphase1b ph1b 0 {phase == 1 ? 0 : vdd}

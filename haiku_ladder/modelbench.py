@@ -188,6 +188,9 @@ def blocks_deck(unit, shunt=None):
                                          out1=OUTPUTS[1], out2=OUTPUTS[2], out3=OUTPUTS[3]))
     deck = BLOCKS_DECK.format(header=os.environ["SIGNOFF_HEADER"], cells=os.environ["SIGNOFF_NETLIST"],
                               unit_w=unit[0], unit_l=unit[1], phases="".join(phases))
+    # The fixtures with the extracted OTAs need more Newton iterations a gmin step,
+    # as the stability bench's do.
+    deck = deck.replace("\n.control\n", "\n.options itl1=1000\n\n.control\n", 1)
     if shunt is not None:
         deck = deck.replace("\n.control\n", f"\n.options cshunt={shunt}\n\n.control\n", 1)
     return deck
