@@ -173,10 +173,14 @@ such and stand in ``signoff/pending``.
        the model's.
      - The patch's first lines say so. The fault stays, because the slip is one
        a designer could make and the model's agreement must catch it.
-     - The planted fault ``damping_phase`` in ``signoff run``, which must fail
-       model_agreement_tt, the same figure and bars at tt alone (it reran all
-       three corners of model_agreement until the OTA was drawn). In the clean-clone run that the
-       README names it failed it by -13.27 to -11.46 dB.
+     - The planted fault ``damping_phase``, which must fail model_agreement.
+       Until the OTA was drawn it ran in ``signoff run`` at all three corners,
+       and in the clean-clone run of 875042c it failed the row by -13.27 to
+       -11.46 dB. It now runs under ``make longruns`` against
+       model_agreement_tt, the same figure and bars at tt alone, because CI
+       has no room for it. In the clean-clone run of b6ab47c the model bench
+       found no operating point under the fault, so the fault was not caught
+       (table of the drawn blocks below).
    * - R15
      - minor
      - The model and the transistors read the same counts, so a slip of one
@@ -560,6 +564,17 @@ putting them back into the filter, and what covers it:
      - None needed in the product; the OTA's LVS refuses it.
      - The planted fault ota_drain_wrong_side (tests/faults), which
        signoff/ota.toml must see fail LVS.
+   * - The Miller faults patched the OTA's schematic, which no bench
+       simulates once the OTA is extracted, so they could no longer fail.
+     - tests/faults/miller_to_vss.patch now draws the Miller units' bottom
+       plates on vss in tools/ota_layout.py, and the fault rebuilds the layout.
+     - The planted faults miller_to_vss_ota1 to _ota3 in ``signoff run``
+       (pm_ota1 to pm_ota3 fell to 34 to 48 deg in a scratch run).
+   * - With the extracted OTAs the stability bench found no operating point at
+       tt in phase 2.
+     - 1 pS from every node to ground and 1000 Newton iterations a step in
+       the stability bench, and 1000 in the model bench's fixtures.
+     - Rows stability_true_op and pm_ota1 to pm_ota3 at every corner.
    * - The extracted OTA made every whole-filter run 5 times longer with the
        default solver.
      - KLU in every whole-filter deck; runs that no longer fit CI moved to
@@ -580,3 +595,12 @@ Open after this step, each found while drawing or measuring and not mended:
   from the whole filter.
 - The three drift samples drew trim codes of 0 and plus or minus 1 only, so
   the drift at codes far from zero is not measured.
+- KLU's solution of the whole filter is wrong at -40 C by about 50 pA in
+  each bias filter (doc/notes/drift-cold-step.md). The sign-off's
+  whole-filter rows at ss_cold take KLU, and none was compared with the
+  default solver there, because those runs did not finish within signoff's
+  40 minutes.
+- The damping fault was not caught in the clean-clone run of b6ab47c: under
+  the fault the model bench's fixture deck found no operating point at tt.
+  The fixtures now take 1000 Newton iterations a step, and the fault moved
+  to ``make longruns``, which has not run since.

@@ -2,15 +2,15 @@
 """Draw build/ota.gds, the two-stage OTA of design/ota.spice, from the kit's PCells."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-PCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
-sys.path[0:0] = [str(PCELLS), str(PCELLS / "pycell4klayout-api/source/python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from haiku_ladder import pcells  # noqa: E402
+
+pcells.load()
 
 # LAYERS
 GATPOLY = (5, 0)

@@ -2,13 +2,11 @@
 """Draw build/tgate.gds, the transmission gate of every switch, from the kit's PCells."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 
 # LAYERS
 ACTIV = (1, 0)
@@ -64,8 +62,9 @@ class Cell:
 
 
 def load_kit():
-    sys.path[0:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
-    import sg13g2_pycell_lib  # noqa: F401
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from haiku_ladder import pcells
+    pcells.load()
 
 
 def terminals(tgate, variant):

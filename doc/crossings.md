@@ -35,7 +35,7 @@ The run made 66 runs in 57.4 min of wall time, at most four at a time, while `ma
 
 ## Results
 
-Each entry is the worst value at that crossing. The phase margins are the worse of the two phases, startup_time is the fast ramp (the slow ramp gives 0 us everywhere), and the clock figures agree within 0.3 ns between the two edges.
+Each entry is the worst value at that crossing. The stability rows (pm_ota1 to pm_ota3, ota_operating_point, stability_true_op) come from `signoff sim crossings/crossings.toml stability` on commit 74b6858, whose stability testbench adds 1 pS from every node to ground and 1000 Newton iterations a step, because the operating point at the sign-off's tt corner found no solution without them. Before that change the same crossings gave phase margins within 0.1 deg of these. The phase margins are the worse of the two phases, startup_time is the fast ramp (the slow ramp gives 0 us everywhere), and the clock figures agree within 0.3 ns between the two edges.
 
 | Row | Bar | ss_cold_bcs | ss_hot_bcs | ff_hot_low_vdd | ff_hot_wcs | tt_hot_bcs | ss_cold_high_vdd |
 |---|---|---|---|---|---|---|---|
@@ -49,10 +49,10 @@ Each entry is the worst value at that crossing. The phase margins are the worse 
 | ripple | at most 0.425 dB | 0.389 | 0.389 | 0.389 | 0.389 | 0.389 | 0.389 |
 | noise_estimate_agreement | within 4.25% | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 |
 | error_gain_agreement | within 0.425 dB | 0.093 | 0.106 | 0.099 | 0.103 | 0.093 | 0.102 |
-| pm_ota1 | at least 65 deg | 83.2 | 80.0 | 80.8 | 83.8 | 80.6 | 85.7 |
-| pm_ota2 | at least 65 deg | 78.9 | 75.4 | 76.2 | 79.4 | 76.0 | 82.0 |
-| pm_ota3 | at least 65 deg | 84.0 | 81.0 | 81.8 | 84.4 | 81.6 | 86.0 |
-| ota_operating_point | within 42.5 mV | -0.004 | -0.004 | -0.003 | -0.003 | -0.003 | -0.003 |
+| pm_ota1 | at least 65 deg | 83.2 | 79.9 | 80.8 | 83.8 | 80.6 | 85.6 |
+| pm_ota2 | at least 65 deg | 78.8 | 75.3 | 76.2 | 79.4 | 76.0 | 81.9 |
+| pm_ota3 | at least 65 deg | 83.9 | 80.9 | 81.7 | 84.3 | 81.5 | 85.9 |
+| ota_operating_point | within 42.5 mV | -0.002 | -0.002 | -0.001 | 0.001 | -0.001 | -0.000 |
 | stability_true_op | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | startup_current | at least 0.575 uA | 0.995 | 1.318 | 1.292 | 1.010 | 1.322 | 0.777 |
 | startup_time | at most 85 us | 0.27 | 0.39 | 0.33 | 0.22 | 0.29 | 0.19 |

@@ -250,7 +250,7 @@ The trim's least significant bit moves the output by 1.638 mV at tt (trim_steps 
 
 ### Power and area
 
-The supply power at 3.3 V and 27 C is 0.1122 mW (power bench of the same run), 34.0 uA from vdd, with the level shifter and the clock running. The divider's own draw from vdd_core is not in this figure; in the whole-filter benches it runs as RTL. The design before its repair for margin drew 0.1008 mW (clean-clone CI run of b43b3ac). The difference, about 3.4 uA, is the weak pull-ups of the three fast-start bypasses, which are the only new paths from vdd to vss. The capacitor array is drawn and measures 55,987 um2 (370.5 um by 151.1 um, the array's sign-off in the same run). The transistor blocks are not drawn, so the IP's whole area is not known yet. The routed divider's core is 59.5 um by 56.7 um at 16% utilisation (doc/notes/clkdiv-flow.md). The MIM alone, from the netlists' drawn sizes, is about 126,000 um2:
+The supply power at 3.3 V and 27 C is 0.1122 mW (power bench of the same run), 34.0 uA from vdd, with the level shifter and the clock running. The divider's own draw from vdd_core is not in this figure; in the whole-filter benches it runs as RTL. The design before its repair for margin drew 0.1008 mW (clean-clone CI run of b43b3ac). The difference, about 3.4 uA, is the weak pull-ups of the three fast-start bypasses, which are the only new paths from vdd to vss. Three blocks are drawn: the capacitor array, 55,987 um2 (370.5 um by 151.1 um), the OTA, 39,655 um2 (224.6 um by 176.6 um, of which its thirteen MIM plates take 18,737 um2), and the transmission gate, 16.0 um2 (2.37 um by 6.75 um). The array, three OTAs and 26 gates come to 175,368 um2 before placement. The clock generator, level shifter, bias, trim cell and the output loads on v1, v2 and out are not drawn, so the IP's whole area is not known yet. The routed divider's core is 59.5 um by 56.7 um at 16% utilisation (doc/notes/clkdiv-flow.md). The MIM alone, from the netlists' drawn sizes, is about 126,000 um2:
 
 | Capacitors | Each | MIM area |
 |---|---|---|
@@ -288,3 +288,11 @@ The output offset of each of the ten mismatch samples at 3.3 V and 27 C, before 
 ![Capacitor array layout](caparray.png)
 
 The drawn capacitor array, 230 units of 132 fF in three common-centroid groups with a ring of dummies, rendered by tools/layout_plot.py from build/caparray.gds.
+
+![OTA layout](ota.png)
+
+The drawn OTA, rendered by tools/layout_plot.py from build/ota.gds: the twelve Miller units over three rows of transistors, the input pair and its mirror in common-centroid rows with a dummy at each end, and at the right the bias-filter capacitor over the 30 rhigh segments of its 10 Mohm resistor.
+
+![Transmission gate layout](tgate.png)
+
+The drawn transmission gate, rendered by tools/layout_plot.py from build/tgate.gds: the PMOS over the NMOS on shared source and drain columns, a on the left and b on the right, with the ntap on vdd at the top and the ptap on vss at the bottom.

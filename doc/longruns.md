@@ -1,16 +1,17 @@
-# Runs outside CI: second cutoff, trim steps and clock path
+# Runs outside CI: second cutoff, trim steps, clock path and the damping fault
 
 ## Design
 
-CI may use 160 core-minutes. Once the drawn OTA and transmission gate were extracted into every whole-filter bench, one simulated ms cost about 45% more (doc/notes/extracted-ota-solver.md), and the sign-off no longer fitted. Three project benches moved out of it into longruns/longruns.toml, which `make longruns` runs with `signoff run longruns/longruns.toml -j $(JOBS)`. It is kept outside signoff/, so CI does not run it. It has the filter configuration's kind, cells, extracted array, OTA and transmission gate, SPICE options and the specification's three corners.
+CI may use 160 core-minutes. Once the drawn OTA and transmission gate were extracted into every whole-filter bench, one simulated ms cost about 45% more (doc/notes/extracted-ota-solver.md), and the sign-off no longer fitted. Three project benches, and later the damping fault with the model bench at tt, moved out of it into longruns/longruns.toml, which `make longruns` runs with `signoff run longruns/longruns.toml -j $(JOBS)`. It is kept outside signoff/, so CI does not run it. It has the filter configuration's kind, cells, extracted array, OTA and transmission gate, SPICE options and the specification's three corners.
 
 | Bench | Rows | Corners | Simulated per run |
 |---|---|---|---|
 | response_div2 | div2_gain_500, div2_atten_1k25, div2_atten_1k75, div2_atten_2k25 | tt, ff_hot | 28.5 ms |
 | trim_steps | trim_steps | tt | 23 ms in one session |
 | clockpath | clock_path_p1, clock_path_p2, clock_path_pulses | tt, ss_cold, ff_hot | 3.75 ms |
+| model, with the planted fault damping_phase | model_agreement_tt | tt | 5 ms after the fixture decks |
 
-The rows, bars and testbenches are the ones that the sign-off ran before. The clock-path testbench has no OTA, so its cost did not change, but it left CI with the other two to make room. doc/design_review.rst names these runs where a finding is covered by them.
+The rows, bars and testbenches are the ones that the sign-off ran before. The model bench at tt, its row model_agreement_tt and the damping fault joined the configuration on commit 74b6858, after the run below, and `make longruns` has not run them. In a single run of the model bench at tt with the fault applied, the fixture deck found no operating point in phase 2, so the fault is not caught yet and stands in signoff/pending. The clock-path testbench has no OTA, so its cost did not change, but it left CI with the other two to make room. doc/design_review.rst names these runs where a finding is covered by them.
 
 ## Run
 

@@ -33,4 +33,12 @@ These runs were `signoff sim signoff/filter.toml response --corner tt` on commit
 
 cshunt stays at 10 fF as a numerical aid, because the clock generator, level shifter, bias and trim cell are still schematics with no capacitance on their nodes, and on the first cut a run without it stopped at 0.85 ms. Removing it moved the tt response by at most 0.04 dB (atten_2k5_db) and 0.002 dB on the gain at 1 kHz.
 
-The extra 45% does not fit the 160 core-minutes of CI, so the second cutoff's response, the trim steps and the clock path on standard cells run under `make longruns`, and the damping fault reruns the model's agreement at tt alone.
+The extra 45% does not fit the 160 core-minutes of CI, so the second cutoff's response, the trim steps, the clock path on standard cells and the damping fault run under `make longruns`.
+
+## KLU below 0 C
+
+KLU is not exact everywhere. At -40 C its solution of the whole filter carries about 50 pA through each OTA's 10 Mohm bias filter, and in two of three mismatch samples the trimmed offset moved by 3 mV (doc/notes/drift-cold-step.md). At 27 C the two solvers agree within 0.005 mV. The drift testbench therefore takes the default solver at -40 C. The sign-off's whole-filter rows at ss_cold still take KLU, and their gains, attenuations and distortion were not compared with the default solver at -40 C, because those runs did not finish within signoff's 40 minutes.
+
+## Operating points
+
+The extracted OTAs also made the stability bench's operating point at tt fail in phase 2, through dynamic and true gmin stepping and source stepping, into ngspice's transient fallback, which then stopped. 1000 Newton iterations a step alone solved phase 1 but not phase 2. With 1 pS from every node to ground as well (`.options itl1=1000 rshunt=1e12`) both phases converge by gmin stepping at every corner and crossing, and no phase margin moved by more than 0.1 deg.
