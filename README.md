@@ -40,51 +40,67 @@ The clock passes a divider on the kit's 1.2 V standard cells (rtl/clkdiv.sv, sup
 
 ## Results
 
-The figures come from `signoff run` inside `.ci/run` on a clean clone of commit 875042c (2026-12-25, 8 cores, empty HOME, the machine otherwise idle), where both configurations ended in SIGNOFF PASS. The capacitor array is drawn and every whole-filter and stability figure simulates its extracted netlist (Magic, capacitance only). The transistor blocks (ota, tgate, clockgen, levelshift, bias, trim) were not drawn at that commit, so they are simulated from their schematics with 10 fF of wiring on every node of the whole-filter benches, and signoff marks each row "met on the schematic". The OTA and the transmission gate have since been drawn and are judged alone (below). In every whole-filter bench the clock passes the divider's RTL (d_cosim, through Verilator), the level shifter and the generator, with rst_n held low for the first 430 us. The model's rows are computed by the z-domain model from block simulations of the same corner. Each row gives the worst value at each corner that it names; doc/datasheet.md gives every corner and sample of every row from the same run. Rows that are not met stand in `signoff/pending`; after this run none does, and the list is empty.
+The figures come from `signoff run` inside `.ci/run` on a clean clone of commit 07a68dd (2026-12-25, 8 cores, empty HOME, the machine otherwise idle), where all four configurations ended in SIGNOFF PASS. The capacitor array, the OTA and the transmission gate are drawn, and every whole-filter, stability and model figure simulates their extracted netlists (Magic, capacitance only). The clock generator, level shifter, bias and trim cell are not drawn, so they are simulated from their schematics, and signoff marks each row "met on the schematic". The whole-filter benches solve with KLU and keep 10 fF from every node to ground as a numerical aid (doc/notes/extracted-ota-solver.md). In every whole-filter bench the clock passes the divider's RTL (d_cosim, through Verilator), the level shifter and the generator, with rst_n held low for the first 430 us. The model's rows are computed by the z-domain model from block simulations of the same corner. Each row gives the worst value at each corner that it names; doc/datasheet.md gives every corner and sample of every row from the same run. Rows that are not met stand in `signoff/pending`; after this run the only entry is the damping fault, which moved out of CI (Planted faults).
+
+| Bench | Rows | Drawn blocks extracted | Schematics |
+|---|---|---|---|
+| response, thd, power, trim, and the model bench's 5 ms transient | passband_tt, gain_1k, atten_*, thd, offset_*, power, model_agreement, error_gain_agreement, margin rows | array, three OTAs, 26 transmission gates | clock generator, level shifter, bias, trim cell |
+| model bench's fixtures (gain, offset, .noise, strays) | noise, noise_estimate_agreement, model_strays | array, OTA, transmission gates | trim cell |
+| stability | pm_ota1 to pm_ota3, ota_operating_point, stability_true_op | array, OTA, transmission gates | bias, trim cell |
+| startup | startup_current, startup_time | OTA as the bias's load | bias |
+| clocks | clock_gap, clock_lead | array and transmission gates as the phases' load | clock generator, level shifter, trim cell |
+| levelshift | levelshift_* | | level shifter |
+| ota_gain (signoff/ota.toml) | ota_dc_gain, ota_ugf | OTA | |
+| tgate_ron (signoff/tgate.toml) | tgate_ron | transmission gate | |
+| caparray (signoff/caparray.toml) | array_ratios, sum_coupling | array | |
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | passband_tt, gain at 100 Hz | within 0.5 dB | -0.007 dB | | | met |
-| gain_1k, against the ideal response of the counts | within 0.5 dB | 0.026 dB | 0.032 dB | 0.021 dB | met, extracted array |
-| atten_2k5 | at least 25 dB | 31.65 dB | 31.54 dB | 31.75 dB | met |
-| atten_3k5 | at least 25 dB | 38.01 dB | 38.00 dB | 37.99 dB | met |
-| atten_4k5 | at least 25 dB | 33.85 dB | 33.83 dB | 33.86 dB | met |
-| thd, 1 Vpp at 200 Hz | at most -60 dB | | -97.2 dB | -103.1 dB | met |
-| offset_trimmed, 10 samples | within 3 mV | -0.39 to 0.78 mV | | | met |
-| offset_untrimmed, 10 samples | reported | -3.66 to 3.67 mV | | | reported |
-| noise to 5 kHz, the model's estimate from .noise | at most 150 uV | 102.51 uV | 86.26 uV | 120.00 uV | met, 20% inside at ff_hot |
-| pm_ota1 | at least 55 deg | 83.6 deg | 85.5 deg | 81.7 deg | met |
-| pm_ota2 | at least 55 deg | 79.1 deg | 81.6 deg | 77.0 deg | met |
-| pm_ota3 | at least 55 deg | 84.2 deg | 85.7 deg | 82.5 deg | met |
+| gain_1k, against the ideal response of the counts | within 0.5 dB | 0.026 dB | 0.032 dB | 0.021 dB | met |
+| atten_2k5 | at least 25 dB | 31.64 dB | 31.53 dB | 31.74 dB | met |
+| atten_3k5 | at least 25 dB | 38.00 dB | 37.99 dB | 37.99 dB | met |
+| atten_4k5 | at least 25 dB | 33.85 dB | 33.82 dB | 33.86 dB | met |
+| thd, 1 Vpp at 200 Hz | at most -60 dB | | -96.9 dB | -100.8 dB | met |
+| offset_trimmed, 10 samples | within 3 mV | -0.71 to 0.81 mV | | | met |
+| offset_untrimmed, 10 samples | reported | -2.75 to 2.79 mV | | | reported |
+| noise to 5 kHz, the model's estimate from .noise | at most 150 uV | 102.60 uV | 86.35 uV | 120.05 uV | met, 20% inside at ff_hot |
+| pm_ota1 | at least 55 deg | 83.2 deg | 85.2 deg | 81.3 deg | met |
+| pm_ota2 | at least 55 deg | 78.7 deg | 81.1 deg | 76.6 deg | met |
+| pm_ota3 | at least 55 deg | 83.9 deg | 85.5 deg | 82.2 deg | met |
 | startup_current | at least 0.5 uA | 1.00 uA | 0.75 uA | 1.33 uA | met |
-| startup_time | at most 100 us | 0.28 us | 0.32 us | 0.20 us | met |
+| startup_time | at most 100 us | 0.25 us | 0.31 us | 0.22 us | met |
 | power | at most 0.5 mW | 0.112 mW | | | met |
-| model_agreement, model minus transistors at 1 kHz | within 0.3 dB | -0.027 dB | -0.033 dB | -0.023 dB | met |
-| ripple (stretch), model, worst of 200 mismatch draws | at most 0.5 dB | 0.389 dB | 0.389 dB | 0.389 dB | met (draw 181) |
-| ota_operating_point (project) | within 50 mV of agnd | -0.002 mV | -0.003 mV | -0.002 mV | met |
+| model_agreement, model minus transistors at 1 kHz | within 0.3 dB | -0.028 dB | -0.032 dB | -0.024 dB | met |
+| ripple (stretch), model, worst of 200 mismatch draws | at most 0.5 dB | 0.389 dB | 0.389 dB | 0.389 dB | met |
+| ota_operating_point (project) | within 50 mV of agnd | -0.000 mV | -0.001 mV | -0.000 mV | met |
 | stability_true_op (project) | 1 in both phases | 1 | 1 | 1 | met |
 | model_strays (project), fixture strays outside 0 to 1 pF | 0 fF | 0 fF | 0 fF | 0 fF | met |
-| trim_steps (project) | within 2 mV | -0.054 to 0.018 mV | | | met |
 | clock_gap (project), behind the level shifter | 100 to 500 ns | 229 ns | 230 ns | 221 ns | met |
 | noise_estimate_agreement (project), Welch against analytic | within 5% | 0.02% | 0.01% | 0.01% | met |
-| error_gain_agreement (project), tone at each OTA's input, worst OTA | within 0.5 dB | 0.095 dB | 0.097 dB | 0.096 dB | met |
+| error_gain_agreement (project), tone at each OTA's input, worst OTA | within 0.5 dB | 0.095 dB | 0.096 dB | 0.090 dB | met |
 | clock_lead (project), behind the level shifter | 20 to 100 ns | 49 ns | 48 ns | 49 ns | met |
 
-The untrimmed offsets differ from the runs before the clock path. The ten mismatch samples keep their seeds, but the level shifter's devices come first in the netlist and shift every later device's draw.
+At ss_cold (-40 C) these figures come from KLU, which at -40 C carries a spurious current of about 50 pA through each OTA's bias filter and moved a trimmed offset by up to 3 mV in the drift runs (doc/notes/drift-cold-step.md). The ss_cold rows are gains, attenuations, distortion, noise from .noise (default solver) and phase margins (default solver), not DC levels, but the response and THD at ss_cold were not compared with the default solver, because those runs did not finish within signoff's 40 minutes.
 
-After the trim at 27 C the offset stays within 0.51 mV of zero from -40 to 85 C on three mismatch samples, and moves by at most 0.126 mV over the range. These figures come from `make drift` on commit 4a4a3fb (SIGNOFF PASS), outside CI, with the OTA and the switches still on their schematics (doc/drift.md).
+The untrimmed offsets differ from the runs before the OTA was drawn. The ten mismatch samples keep their seeds, but Magic gives the OTA one device a finger, so every later device takes another draw.
+
+After the trim at 27 C the offset stays within 0.60 mV of zero from -40 to 85 C on three mismatch samples, and moves by at most 0.08 mV over the range (doc/drift.md). These figures come from `make drift` on commit 913d54c (SIGNOFF PASS), outside CI, from 0 to 85 C, and at -40 C from reruns of the same decks with the default solver, because the run's own -40 C figures were KLU's.
 
 ### Second cutoff
 
+The div-2 response, the trim steps and the clock path run under `make longruns`, outside CI, because CI has no room for them once the OTA is extracted (Simulation cost). Their rows below come from `make longruns` on commit 913d54c (SIGNOFF PASS, doc/longruns.md), whose circuit and testbenches are those of the CI run above except the stability testbench's options. The level shifter's, the logic testbench's and the flow's rows come from the CI run.
+
 | Row (project) | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| div2_gain_500, gain at 500 Hz with div high, against the ideal response of the counts at fs = 5 kHz | within 0.5 dB | 0.013 dB | | 0.010 dB | met |
-| div2_atten_1k25, against 50 Hz | at least 25 dB | 31.92 dB | | 31.97 dB | met |
-| div2_atten_1k75 | at least 25 dB | 37.93 dB | | 37.90 dB | met |
-| div2_atten_2k25 | at least 25 dB | 33.87 dB | | 33.87 dB | met |
-| clock_path_p1, shortest phase 1 through mode changes and resets | at least 45 us | 49.67 us | 49.69 us | 49.68 us | met |
-| clock_path_p2, shortest phase 2 | at least 45 us | 49.66 us | 49.65 us | 49.68 us | met |
-| clock_path_pulses, against the RTL's count for the same stimulus | 24 | 24 | 24 | 24 | met |
+| div2_gain_500, gain at 500 Hz with div high, against the ideal response of the counts at fs = 5 kHz | within 0.5 dB | 0.012 dB | | 0.010 dB | met (make longruns) |
+| div2_atten_1k25, against 50 Hz | at least 25 dB | 31.91 dB | | 31.96 dB | met (make longruns) |
+| div2_atten_1k75 | at least 25 dB | 37.93 dB | | 37.91 dB | met (make longruns) |
+| div2_atten_2k25 | at least 25 dB | 33.87 dB | | 33.87 dB | met (make longruns) |
+| clock_path_p1, shortest phase 1 through mode changes and resets | at least 45 us | 49.67 us | 49.68 us | 49.68 us | met (make longruns) |
+| clock_path_p2, shortest phase 2 | at least 45 us | 49.66 us | 49.65 us | 49.68 us | met (make longruns) |
+| clock_path_pulses, against the RTL's count for the same stimulus | 24 | 24 | 24 | 24 | met (make longruns) |
+| trim_steps, each bit alone and codes +15 and -15 | within 2 mV | -0.047 to 0.020 mV | | | met (make longruns) |
 | levelshift_delay_rise and _fall | at most 200 ns | 62.0, 42.2 ns | 59.4, 48.6 ns | 64.4, 40.8 ns | met |
 | levelshift_duty, output high time minus input high time | within 100 ns | -19.8 ns | -10.8 ns | -23.6 ns | met |
 | levelshift_rise and _fall, 10 to 90% | 3 to 30 ns | 14.0, 10.1 ns | 11.9, 8.2 ns | 15.9, 12.1 ns | met |
@@ -101,7 +117,13 @@ The margin rows (project) hold the same figures to tighter bars and all passed: 
 
 The THD is taken from a 10 ms window after 6 ms of settling. With the reset at power-up the filter's clock starts at 350 us, and over a window from 4 ms a decaying start-up residue read as harmonics and failed the -90 dB bar at two crossings (doc/notes/thd-settling.md).
 
-The design holds every row 15% inside its limit (5 dB for the attenuations, 10 deg for the phase margins, -90 dB for THD and 0.2 mW for power) at the three corners, where the margin rows gate it, and at the six crossings of the architecture's sections "Margin at every operating point" and "Second cutoff". doc/crossings.md holds the crossings' run on commit 6493f57, whose circuit and testbenches are those of this run, and there every row met its bar (SIGNOFF PASS). The nearest approaches there are the THD at ss MOS, 3.0 V, -40 C with bcs passives, -92.6 dB, with a second harmonic at -94.1 dBc whose cause is not found yet (doc/notes/ota-noise-margin.md), and the noise at ss MOS, 3.0 V, 85 C with bcs passives, 120.6 uV.
+The design holds every row 15% inside its limit (5 dB for the attenuations, 10 deg for the phase margins, -90 dB for THD and 0.2 mW for power) at the three corners, where the margin rows gate it, and at the six crossings of the architecture's sections "Margin at every operating point" and "Second cutoff". doc/crossings.md holds the crossings' run on commit 913d54c with the OTA and the transmission gate extracted, whose circuit and testbenches are those of this run except the stability testbench's options, and there every row met its bar (SIGNOFF PASS). Its stability rows were run again on commit 74b6858 with the present options and met their bars too. The nearest approaches are the noise at ss MOS, 3.0 V, 85 C with bcs passives, 120.66 uV against 127.5 uV, and the THD at ss MOS, 3.0 V, -40 C with bcs passives, -94.6 dB. The two crossings at -40 C ran with KLU, as the sign-off's ss_cold does.
+
+### Drawn blocks
+
+The three drawn blocks take 55,987 um2 (the array), 39,655 um2 (each OTA) and 16.0 um2 (each transmission gate), 175,368 um2 for the array, three OTAs and 26 gates before placement. The clock generator, level shifter, bias, trim cell and the output loads are not drawn yet.
+
+The layouts' pictures are doc/caparray.png, doc/ota.png and doc/tgate.png, each rendered by tools/layout_plot.py from its GDS (`make doc/caparray.png doc/ota.png doc/tgate.png`).
 
 ### Capacitor array
 
@@ -118,7 +140,7 @@ The array (design/caparray.spice, 230 units of 132 fF in three common-centroid g
 
 ### OTA
 
-The OTA (design/ota.spice, unchanged) is drawn from the kit's PCells by tools/ota_layout.py into build/ota.gds, which `make layout` builds and no commit holds. The input pair and the mirror are single fingers in common-centroid order with a dummy at each end, in rows under the twelve Miller units, and the two resistors are straight segments in series (doc/notes/ota-layout.md). doc/ota.png shows it. signoff/ota.toml judges it alone with benches/ota_gain.sp, which holds it open-loop with a fixed load of 10 pF, and in its run on commit 8233559 (15 s, 23 core-seconds) it passed (SIGNOFF PASS):
+The OTA (design/ota.spice, unchanged) is drawn from the kit's PCells by tools/ota_layout.py into build/ota.gds, which `make layout` builds and no commit holds. The input pair and the mirror are single fingers in common-centroid order with a dummy at each end, in rows under the twelve Miller units, and the two resistors are straight segments in series (doc/notes/ota-layout.md). doc/ota.png shows it. signoff/ota.toml judges it alone with benches/ota_gain.sp, which holds it open-loop with a fixed load of 10 pF, and in the same CI run it passed (SIGNOFF PASS), with its planted layout fault caught:
 
 | Check | Result |
 |---|---|
@@ -131,7 +153,7 @@ The OTA (design/ota.spice, unchanged) is drawn from the kit's PCells by tools/ot
 
 ### Transmission gate
 
-The transmission gate (design/tgate.spice) is drawn by tools/tgate_layout.py from the kit's PCells into build/tgate.gds, 2.37 um by 6.75 um (16.0 um2), with a and b mirror images of each other, so that one layout serves all 26 switches (doc/tgate.png, doc/notes/tgate-layout.md). signoff/tgate.toml judges it alone, and in its run on commit 03d59d4 it passed (SIGNOFF PASS) with no DRC violation, 2 devices and 6 ports matched, 1.44 fF of extracted wiring and an on-resistance over the signal swing of at most 10.17 kohm (ss_cold) against the 50 kohm of the row tgate_ron.
+The transmission gate (design/tgate.spice) is drawn by tools/tgate_layout.py from the kit's PCells into build/tgate.gds, 2.37 um by 6.75 um (16.0 um2), with a and b mirror images of each other, so that one layout serves all 26 switches (doc/tgate.png, doc/notes/tgate-layout.md). signoff/tgate.toml judges it alone, and in the same CI run it passed (SIGNOFF PASS) with no DRC violation, 2 devices and 6 ports matched, 1.44 fF of extracted wiring and an on-resistance over the signal swing of at most 10.17 kohm (ss_cold) against the 50 kohm of the row tgate_ron.
 
 ### Clock path
 
@@ -147,53 +169,50 @@ haiku_ladder/model.py is the ladder's charge balance with each capacitor's count
 
 ## Simulation cost
 
-Every bench runs its simulations one after another, and signoff runs one run folder a worker. The times below are from the clean-clone run of commit 875042c, each the span from the first to the last file written in a run folder. Each ngspice run is one thread, so a run's span is its core time, or a little more where it waited for a core; the sum of the table is 142 core-minutes against the 143 of the whole run.
+Every bench runs its simulations one after another, and signoff runs one run folder a worker. The times below are from the clean-clone run of commit 07a68dd, each the span from the first to the last file written in a run folder. Each ngspice run is one thread, so a run's span is its core time, or a little more where it waited for a core.
 
 | Bench | Runs | Simulated ms each | Time of one run | Core-minutes |
 |---|---|---|---|---|
-| response | 3 | 14 | 6.8 min (tt), 8.2 min (ss_cold), 6.1 min (ff_hot) | 21.0 |
-| response_div2 | 2 | 28.5 | 7.3 min (tt), 6.6 min (ff_hot) | 14.0 |
-| thd | 2 | 16 | 9.4 min (ss_cold), 7.1 min (ff_hot) | 16.5 |
-| power | 1 | 5 | 2.6 min | 2.6 |
-| trim | 10 | 8 (4 + 1 at code 0, 2 + 1 at the chosen code) | 3.7 to 4.6 min | 41.1 |
-| trim_steps | 1 | 23 (4 + 1, then 2 + 1 for each of six codes) | 12.2 min | 12.2 |
-| model | 3 | 5, after the block and closed-loop decks | 3.4 min (tt), 3.9 min (ss_cold), 3.0 min (ff_hot) | 10.2 |
-| clockpath | 3 | 3.75, the divider on standard cells | 3.6 min (tt), 4.3 min (ss_cold), 3.3 min (ff_hot) | 11.2 |
-| stability, startup, clocks, levelshift | 12 | | 2 to 13 s | 1.2 |
-| flow (stock OpenROAD flow and timing at two corners) | 1 | | 45 s | 0.8 |
+| response | 3 | 14 | 587 to 591 s | 29.4 |
+| thd | 2 | 16 | 679 s (ff_hot), 700 s (ss_cold) | 23.0 |
+| power | 1 | 5 | 207 s | 3.5 |
+| trim | 10 | 8 (4 + 1 at code 0, 2 + 1 at the chosen code) | 284 to 325 s | 50.3 |
+| model | 3 | 5, after the block and closed-loop decks | 296 to 640 s | 25.5 |
+| stability, startup, clocks, levelshift | 12 | | 3 to 22 s | 2.1 |
+| flow (stock OpenROAD flow and timing at two corners) | 1 | | 43 s | 0.7 |
 | logic (Icarus, four seeds) | 1 | | 2 s | 0.0 |
-| planted faults of the filter | 8 | | damping_phase 8.5 min over its three corners, the other seven 2.1 min in all | 10.6 |
-| array: DRC, LVS, extraction, ratios, coupling and its layout fault | 1 | | 11 s | 0.2 |
+| planted faults of the filter | 7 | | 55 s in all, wall | about 3 |
+| array, OTA and transmission gate: DRC, LVS, extraction, rows and layout faults | 3 | | 2 to 15 s | 0.5 |
 
-`make setup` adds about 1.5 core-minutes in CI: the stock flow once more for the clock path's netlist, Verilator's build of the divider, and the array's layout.
+The whole `.ci/run` used 141 core-minutes (8,481 s of user and system time, from /usr/bin/time) of the 160 that CI may use, and took 23.8 min on 8 cores. The run of 875042c, before the OTA and the transmission gate were drawn, used 143.
 
-The whole `.ci/run` used 143 core-minutes (8,589 s of user and system time, from /usr/bin/time) of the 160 that CI may use, and took 32.7 min on 8 cores. The clean-clone run of 582f9a5, before the second cutoff, used 81. The new benches (response_div2, clockpath, flow, logic, levelshift) take 26 core-minutes, and the longer distortion window about 2. The rest is the clock path in every whole-filter bench: one simulated ms of the response at tt costs 29 core-seconds in this run against 24 in the run of 582f9a5. Run side by side on the same machine, the response at tt took 396 s on commit 9296a7d and 504 s on commit 3907cf2, with the divider in Icarus. Two causes were measured on the power bench at tt (doc/notes/divider-cosim.md and doc/notes/levelshift-sizing.md):
-- ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present, which made the run 2.4 times longer; every whole-filter deck sets `xtrtol=7` back;
-- the level shifter's stages add about 20% to the time points and Newton iterations. Slower internal edges did not help, because each of its transitions takes about ten steps however slow it is.
+Drawn and extracted, the OTA has 35 MOS in place of 11, because Magic gives one device a finger, and 305 coupling capacitors among its nets. With ngspice's default solver the tt response then took 5.1 times longer (1,963 against 388 s of CPU), because the factors filled in; with KLU it took 1.45 to 1.6 times longer than before (doc/notes/extracted-ota-solver.md). One simulated ms of the response at tt costs 42 core-seconds in this run against 29 in the run of 875042c. To stay within the 160 core-minutes, these runs moved to `make longruns`, outside CI, with their results in doc/longruns.md:
+- the div-2 response at tt and ff_hot (14.0 core-minutes in the run of 875042c, 26.7 in `make longruns`);
+- the trim steps at tt (12.2, now 21.8);
+- the clock path on standard cells at three corners (11.2, now 12.4);
+- the damping fault, with the model bench at tt (8.5 over three corners in the run of 875042c).
 
-With 17 core-minutes left of the 160, the drawn OTA's extraction (about +12% a whole-filter run by the plan's estimate) will not fit without moving some runs to a make target.
-
-The crossings (`make crossings`, outside CI) used 142 core-minutes in their run on commit 6493f57 (doc/crossings.md). The drift run (`make drift`, outside CI) used 50 core-minutes on commit 4a4a3fb (doc/drift.md).
+The crossings (`make crossings`, outside CI) used 219 core-minutes in their run on commit 913d54c (doc/crossings.md). The drift run (`make drift`, outside CI) used 73 core-minutes on the same commit (doc/drift.md).
 
 ## Planted faults
 
-Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project; its first lines say that it is a deliberate test bug. All nine of the filter and the array were caught in the clean-clone run of 875042c, and the OTA's in its own run.
+Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project; its first lines say that it is a deliberate test bug. In the clean-clone run of 07a68dd all seven of the filter, the array's and the OTA's were caught. The damping fault runs under `make longruns` and is not caught yet (signoff/pending).
 
 | Fault | Must fail | Last run |
 |---|---|---|
-| Miller capacitor returned to vss, one run for each OTA | pm_ota1, pm_ota2, pm_ota3 | caught: 34.6 to 48.7, 38.4 to 47.3 and 37.0 to 47.2 deg over the corners and phases |
+| Miller units' bottom plates drawn on vss by the OTA's layout script, one run for each OTA | pm_ota1, pm_ota2, pm_ota3 | caught: 34.3 to 48.0, 37.9 to 46.6 and 36.6 to 46.5 deg over the corners and phases |
 | Start-up device's gate tied to vss, one run for each row | startup_current, startup_time | caught: 3.4e-7 to 4.6e-5 uA, 301 to 1199 us |
-| NOR cross-coupling taken before the delay chains | clock_gap | caught: -31.2 to -0.4 ns |
-| Integrator 3's damping capacitor on the phase-2 switches | model_agreement | caught: -13.60 to -12.33 dB over the three corners |
+| NOR cross-coupling taken before the delay chains | clock_gap | caught: -31.7 to -0.7 ns |
+| Integrator 3's damping capacitor on the phase-2 switches | model_agreement_tt, under `make longruns` | not caught: the model bench's fixture deck found no operating point under the fault in the clean-clone run of b6ab47c and in a single run at tt since, so the row got no value |
 | div applied to the divider's select without its synchronisers and low-phase gating | logic_failures | caught: 14,718 failures over the four seeds |
-| One unit of C32 drawn on the nets of C23 by the layout script | the array's LVS | caught: C23 is 1,393 um2 of MIM in the layout against 1,306 in the schematic, C32 2,089 against 2,176 |
-| The drain of one finger of xm1 drawn to the mirror track by the OTA's layout script | the OTA's LVS | caught in the OTA's run on 8233559: 8 NMOS classes in the layout against 7 |
+| One unit of C32 drawn on the nets of C23 by the layout script | the array's LVS | caught |
+| The drain of one finger of xm1 drawn to the mirror track by the OTA's layout script | the OTA's LVS | caught: 8 NMOS classes in the layout against 7 |
 
-The review of the plan estimated that the damping fault moves the gain at 1 kHz by about 2.3 dB. With the wrong phase the damping charge returns with the wrong sign, so integrator 3 is undamped rather than damped half a period late, and the transistors' gain at 1 kHz rises 12 to 14 dB above the model's. The same fault also fails model_strays: a single run of the model bench at tt with the patch applied read 6,305 fF of excess over the strays' bounds. Other wrong dividers tried on the logic testbench, and the one it misses, are listed in doc/design_review.rst.
+The Miller fault patched the OTA's schematic until the OTA was drawn. Once the filter simulates the OTA's layout, a patch of its schematic reaches no bench, so the fault now patches tools/ota_layout.py and rebuilds the layout. Until the OTA was drawn the damping fault failed model_agreement by -13.60 to -12.33 dB over the three corners (run of 875042c), because integrator 3 is then undamped rather than damped half a period late. Other wrong dividers tried on the logic testbench, and the one it misses, are listed in doc/design_review.rst.
 
 ## Commands
 
-`make response`, `make model`, `make test`, `make crossings` and `make drift` first set up what they need, so they also run on a fresh clone with HOME empty. They fail when ngspice, signoff, Icarus Verilog (iverilog, vvp), Verilator, Yosys, OpenROAD or the kit under `$PDK_ROOT` (default /opt/pdk) is missing. They install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest and klayout) into a virtual environment in build/venv, whose bin/ goes first on PATH for the benches' own scripts too. They draw the layouts of the array, the OTA and the transmission gate, build/caparray.gds, build/ota.gds and build/tgate.gds, build the divider's RTL for d_cosim with Verilator (build/cosim/clkdiv_cosim.so), and run the stock OpenROAD flow on the divider once its sources change, whose routed netlist tools/cells_spice.py turns into build/clkdiv_cells.spice for the clock path bench.
+`make response`, `make model`, `make test`, `make crossings`, `make drift` and `make longruns` first set up what they need, so they also run on a fresh clone with HOME empty. They fail when ngspice, signoff, Icarus Verilog (iverilog, vvp), Verilator, Yosys, OpenROAD or the kit under `$PDK_ROOT` (default /opt/pdk) is missing. They install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest and klayout) into a virtual environment in build/venv, whose bin/ goes first on PATH for the benches' own scripts too. They draw the layouts of the array, the OTA and the transmission gate, build/caparray.gds, build/ota.gds and build/tgate.gds, build the divider's RTL for d_cosim with Verilator (build/cosim/clkdiv_cosim.so), and run the stock OpenROAD flow on the divider once its sources change, whose routed netlist tools/cells_spice.py turns into build/clkdiv_cells.spice for the clock path bench.
 
 The typical response, the main job:
 
@@ -219,9 +238,9 @@ The tests, as CI runs them (pytest, then `signoff run` on every configuration in
 
 `.ci/run` installs make and python3-venv where they are missing, gives the run a temporary HOME where HOME is empty or read-only, and runs `make test`.
 
-The datasheet's plots, from a finished `signoff run signoff/filter.toml`, each carrying the name of that run:
+The datasheet's plots, from a finished `signoff run signoff/filter.toml` and a finished `make longruns` (the modes plot takes the div-2 response from the latter), each carrying the names of those runs:
 
-    make plots RUN="clean-clone CI run of 875042c"
+    make plots RUN="clean-clone CI run of COMMIT; make longruns on COMMIT"
 
 The table of electrical characteristics in doc/datasheet.md, from the same run:
 
@@ -234,6 +253,10 @@ Every testbench that a locked row uses, except the two trim benches, and the lev
 The trimmed offset from -40 to 85 C on three mismatch samples, each trimmed at 3.3 V and 27 C and then run again from power-up at five temperatures with the chosen code, outside CI, with the results in doc/drift.md:
 
     make drift JOBS=2
+
+The second cutoff's response, the trim steps and the clock path on the divider's standard cells, which the sign-off in CI has no room for, at the corners that their rows name, outside CI, with the results in doc/longruns.md:
+
+    make longruns JOBS=2
 
 ## Sign-off
 
@@ -253,6 +276,7 @@ The kit's DRC deck, which the sign-off runs on every drawn block, checks LU.b (a
 | signoff/ | filter.toml, the locked filter.limits.toml, caparray.toml, ota.toml and tgate.toml for the drawn array, OTA and transmission gate, and the pending list |
 | crossings/ | crossings.toml, the testbenches of the locked rows and the level shifter's at the five crossings of the ranges and the shifter's hard case, with bars 15% inside each limit (not run by CI) |
 | drift/ | drift.toml, the trimmed offset at five temperatures from -40 to 85 C after a trim at 27 C, on three mismatch samples (not run by CI) |
+| longruns/ | longruns.toml, the second cutoff's response, the trim steps and the clock path on standard cells at the specification's corners (not run by CI) |
 | tools/ | the array's netlist generator, the layout scripts of the array, the OTA and the transmission gate, and their pictures (layout_plot.py); the datasheet's table (characteristics.py) and plots (datasheet_plots.py); cells_spice.py, which writes a gate-level netlist of the kit's standard cells as a SPICE subcircuit |
 | tests/ | pytest cases, cases/ with the project's own inputs, faults/ with the planted faults |
 | doc/ | datasheet.md with its plots, design_review.rst, crossings.md, drift.md and notes/ on each design failure met |
