@@ -34,6 +34,8 @@ xadc out 0 cap_cmim w=57.7u l=57.7u
 * The extracted OTAs couple most of their nets to each other, and the default
 * sparse solver's ordering then spent 20 times longer factoring the matrix. KLU
 * gives the tt response within 0.001 dB of it at 0.3 times the run time.
+* Note that at -40 C KLU carries about 50 pA through each OTA's bias filter,
+* which shifts DC levels by up to 3 mV (doc/notes/drift-cold-step.md).
 * cshunt stays only as a numerical aid, because the schematic blocks' nodes carry
 * no other capacitance. Without it the tt response moved by at most 0.04 dB.
 * With the slow logic edges reltol 1e-3 holds every tt response figure within
